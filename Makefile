@@ -1,0 +1,57 @@
+# -----------------------------------------------------------------------------
+# Makefile -- ammnotch netlists, tests and sign-off
+# -----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+PYTHON   ?= python3
+XSCHEM   ?= xschem
+BUILD    := build
+NETLIST  := $(BUILD)/netlist
+
+XSCHEM_CELLS := core trim_drv
+XSCHEM_DEPS  := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+
+CORNER ?= tt
+BENCH  ?= tran
+
+.PHONY: all netlist passives check-passives test signoff sim clean
+
+all: netlist
+
+# ---- netlists ------------------------------------------------------------------
+netlist: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, and runs started
+# together need the undo setting.
+$(NETLIST)/%.spice: xschem/%.sch $(XSCHEM_DEPS)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile xschem/xschemrc -o $(NETLIST) $< > $(BUILD)/xschem_$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/xschem_$*.log; echo "no netlist for $*"; exit 1; }
+
+# ---- passive cells (generated, committed) --------------------------------------
+passives:
+	$(PYTHON) scripts/passives.py
+
+check-passives:
+	@mkdir -p $(BUILD)/passives
+	$(PYTHON) scripts/passives.py --out $(BUILD)/passives
+	cmp $(BUILD)/passives/notch_rc.spice spice/notch_rc.spice
+	cmp $(BUILD)/passives/rz.spice spice/rz.spice
+
+# ---- tests ---------------------------------------------------------------------
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# ---- sign-off ------------------------------------------------------------------
+signoff: netlist
+	signoff run signoff/ammnotch.toml
+
+sim: netlist
+	signoff sim signoff/ammnotch.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD)

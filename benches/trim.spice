@@ -1,0 +1,30 @@
+ammnotch trimmed attenuation bench
+* ----------------------------------------------------------------------------
+* trim.spice -- 27 C code search, then attenuation at 0, 4 and 8 uA
+* ----------------------------------------------------------------------------
+
+.include benches/fixture.spice
+.include spice/ammnotch.spice
+
+xdut  iin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd 0  ammnotch
+
+.param ipd = 4u
+vsupply   supply  0   {vdd}
+ipd       iin     0   dc {ipd} ac 1
+
+.control
+set num_threads=1
+.include benches/trim_search.inc
+
+* ---- attenuation at the run's temperature ---------------------------------------
+foreach current 0 4u 8u
+  alterparam ipd = $current
+  reset
+  ac lin 3 10k 127.3k
+  let trim_gain = mag(v(vout))
+  let trim_atten = 20*log10(trim_gain[0]/trim_gain[2])
+  echo atten_db = $&trim_atten
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=in dir=inout}
+B 5 77.5 -42.5 82.5 -37.5 {name=cp dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vb dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=pa dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=ns dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=vcn dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {in} -72 -47 0 0 0.15 0.15 {}
+T {cp} 55 -47 0 0 0.15 0.15 {}
+T {vb} -72 -7 0 0 0.15 0.15 {}
+T {pa} -72 13 0 0 0.15 0.15 {}
+T {ns} -72 33 0 0 0.15 0.15 {}
+T {vcn} -72 53 0 0 0.15 0.15 {}
+T {vdd} 5 -75 0 0 0.15 0.15 {}
+T {vss} 5 62 0 0 0.15 0.15 {}
+T {@symname} -40 -15 0 0 0.25 0.25 {}
+T {@name} -40 -65 0 0 0.2 0.2 {}
