@@ -17,7 +17,7 @@ XSCHEM_DEPS  := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 CORNER ?= tt
 BENCH  ?= tran
 
-.PHONY: all netlist passives check-passives test signoff sim clean
+.PHONY: all netlist passives check-passives test check signoff sim typical clean
 
 all: netlist
 
@@ -46,12 +46,21 @@ check-passives:
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
+# the whole of CI: netlists, generated files, unit tests, sign-off
+check: netlist check-passives
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ammnotch.toml
+
 # ---- sign-off ------------------------------------------------------------------
 signoff: netlist
 	signoff run signoff/ammnotch.toml
 
 sim: netlist
 	signoff sim signoff/ammnotch.toml $(BENCH) --corner $(CORNER)
+
+# main job: the whole circuit in the time domain at typical
+typical: netlist
+	signoff sim signoff/ammnotch.toml tran --corner tt
 
 clean:
 	rm -rf $(BUILD)

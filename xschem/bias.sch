@@ -60,33 +60,33 @@ C {lab_pin.sym} 720 -370 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 720 -400 0 1 {name=l24 lab=vdd}
 T {decoupled to vdd, not vss} 760 -410 0 0 0.2 0.2 {}
 T {Follower source line pa} 1200 -820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -760 0 0 {name=RA1 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -760 0 0 {name=RA1 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -790 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1300 -730 0 1 {name=l26 lab=ra1}
 C {lab_pin.sym} 1280 -760 0 0 {name=l27 lab=vss}
 T {six units of the MPA resistor in series:} 1340 -770 0 0 0.2 0.2 {}
 T {one finger at 2.5 uA replicates 15 uA} 1340 -745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -660 0 0 {name=RA2 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -660 0 0 {name=RA2 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -690 0 1 {name=l28 lab=ra1}
 C {lab_pin.sym} 1300 -630 0 1 {name=l29 lab=ra2}
 C {lab_pin.sym} 1280 -660 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -560 0 0 {name=RA3 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -560 0 0 {name=RA3 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -590 0 1 {name=l31 lab=ra2}
 C {lab_pin.sym} 1300 -530 0 1 {name=l32 lab=ra3}
 C {lab_pin.sym} 1280 -560 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -460 0 0 {name=RA4 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -460 0 0 {name=RA4 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -490 0 1 {name=l34 lab=ra3}
 C {lab_pin.sym} 1300 -430 0 1 {name=l35 lab=ra4}
 C {lab_pin.sym} 1280 -460 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -360 0 0 {name=RA5 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -360 0 0 {name=RA5 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -390 0 1 {name=l37 lab=ra4}
 C {lab_pin.sym} 1300 -330 0 1 {name=l38 lab=ra5}
 C {lab_pin.sym} 1280 -360 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1300 -260 0 0 {name=RA6 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -260 0 0 {name=RA6 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -290 0 1 {name=l40 lab=ra5}
 C {lab_pin.sym} 1300 -230 0 1 {name=l41 lab=ra6}
 C {lab_pin.sym} 1280 -260 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -130 0 0 {name=MP2 L=4 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -130 0 0 {name=MP2 L=3 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1880 -550 0 0 {name=l60 lab=ns}
 C {lab_pin.sym} 1920 -520 0 1 {name=l61 lab=ss3}
 C {lab_pin.sym} 1920 -550 0 1 {name=l62 lab=vss}
 T {replica of MS with its resistor} 1960 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1900 -430 0 0 {name=RN3 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 -430 0 0 {name=RN3 W=1 L=370 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -460 0 1 {name=l63 lab=ss3}
 C {lab_pin.sym} 1900 -400 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1880 -430 0 0 {name=l65 lab=vss}
@@ -148,17 +148,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -730 0 1 {name=l70 lab=vdd}
 C {lab_pin.sym} 2480 -700 0 0 {name=l71 lab=pb}
-C {lab_pin.sym} 2520 -670 0 1 {name=l72 lab=vb}
+C {lab_pin.sym} 2520 -670 0 1 {name=l72 lab=vb4}
 C {lab_pin.sym} 2520 -700 0 1 {name=l73 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -550 0 0 {name=MN4 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -550 0 0 {name=MN4 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -580 0 1 {name=l74 lab=vb}
 C {lab_pin.sym} 2480 -550 0 0 {name=l75 lab=vb}
 C {lab_pin.sym} 2520 -520 0 1 {name=l76 lab=vpt}
-C {lab_pin.sym} 2520 -550 0 1 {name=l77 lab=vss}
-T {M1 at its current density, so the inputs sit at vpt} 2560 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 -550 0 1 {name=l77 lab=vpt}
+T {M1 at its current density and in its own p-well,} 2560 -560 0 0 0.2 0.2 {}
+T {so the inputs sit at vpt} 2560 -535 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -400 0 0 {name=MN4B L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,14 +169,25 @@ C {lab_pin.sym} 2480 -400 0 0 {name=l79 lab=vpt}
 C {lab_pin.sym} 2520 -370 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 2520 -400 0 1 {name=l81 lab=vss}
 T {0.65 V input level, 0.66-0.74 V over corners} 2560 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=CVB L=10 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=CVB L=20 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -280 0 1 {name=l82 lab=vss}
+T {10 pF to vss: vb ripple moves the inputs, and the 20 pF} 2560 -260 0 0 0.2 0.2 {}
+T {photodiode turns that into current above 100 kHz} 2560 -235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2480 -250 0 0 {name=l83 lab=vb}
 C {lab_pin.sym} 2520 -220 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2520 -250 0 1 {name=l85 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -620 0 0 {name=MP4C L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -650 0 1 {name=l116 lab=vb4}
+C {lab_pin.sym} 2780 -620 0 0 {name=l117 lab=vcp}
+C {lab_pin.sym} 2820 -590 0 1 {name=l118 lab=vb}
+C {lab_pin.sym} 2820 -620 0 1 {name=l119 lab=vdd}
+T {cascode on the flip's line} 2860 -630 0 0 0.2 0.2 {}
 T {Copy cascode line vcn} 3000 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3100 -700 0 0 {name=MP5 L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,11 +206,11 @@ C {lab_pin.sym} 3080 -550 0 0 {name=l91 lab=vcn}
 C {lab_pin.sym} 3120 -520 0 1 {name=l92 lab=c5}
 C {lab_pin.sym} 3120 -550 0 1 {name=l93 lab=vss}
 T {cascode replica at its current density} 3160 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 -430 0 0 {name=RN5 W=0.5 L=210 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3100 -430 0 0 {name=RN5 W=0.5 L=180 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3100 -460 0 1 {name=l94 lab=c5}
 C {lab_pin.sym} 3100 -400 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3080 -430 0 0 {name=l96 lab=vss}
-T {0.35 V: copy source 0.1 V plus 0.25 V V_DS} 3140 -440 0 0 0.2 0.2 {}
+T {0.3 V: copy source 0.1 V plus 0.2 V V_DS} 3140 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -300 0 0 {name=CVN L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -238,6 +250,59 @@ C {lab_pin.sym} 3720 -370 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 3680 -340 0 0 {name=l113 lab=vcp}
 C {lab_pin.sym} 3720 -310 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 3720 -340 0 1 {name=l115 lab=vdd}
+T {Buffer's own unit lines nbb and pbb} 4200 -820 0 0 0.3 0.3 {}
+T {The buffer's gates swing with z at the cell hand-over; on shared} 4200 -780 0 0 0.2 0.2 {}
+T {lines that ripple reached the input followers and raised Z_in.} 4200 -755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -650 0 0 {name=MN8 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 -680 0 1 {name=l120 lab=pbb}
+C {lab_pin.sym} 4280 -650 0 0 {name=l121 lab=iref}
+C {lab_pin.sym} 4320 -620 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 4320 -650 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -500 0 0 {name=MP8 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 -530 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 4280 -500 0 0 {name=l125 lab=pbb}
+C {lab_pin.sym} 4320 -470 0 1 {name=l126 lab=pbb}
+C {lab_pin.sym} 4320 -500 0 1 {name=l127 lab=vdd}
+T {PMOS unit diode at vdd} 4360 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -350 0 0 {name=CPBB L=10 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4320 -380 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 4280 -350 0 0 {name=l129 lab=pbb}
+C {lab_pin.sym} 4320 -320 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 4320 -350 0 1 {name=l131 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -650 0 0 {name=MP9 L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 -680 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 4680 -650 0 0 {name=l133 lab=pb}
+C {lab_pin.sym} 4720 -620 0 1 {name=l134 lab=nbb}
+C {lab_pin.sym} 4720 -650 0 1 {name=l135 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -500 0 0 {name=MN9 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 -530 0 1 {name=l136 lab=nbb}
+C {lab_pin.sym} 4680 -500 0 0 {name=l137 lab=nbb}
+C {lab_pin.sym} 4720 -470 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 4720 -500 0 1 {name=l139 lab=vss}
+T {NMOS unit diode at vss} 4760 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -350 0 0 {name=CNBB L=10 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4720 -380 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 4680 -350 0 0 {name=l141 lab=nbb}
+C {lab_pin.sym} 4720 -320 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 4720 -350 0 1 {name=l143 lab=vss}
 C {iopin.sym} 4200 -700 0 0 {name=p1 lab=iref}
 C {opin.sym} 4200 -660 0 0 {name=p2 lab=pb}
 C {opin.sym} 4200 -620 0 0 {name=p3 lab=pa}
@@ -245,5 +310,7 @@ C {opin.sym} 4200 -580 0 0 {name=p4 lab=ns}
 C {opin.sym} 4200 -540 0 0 {name=p5 lab=vb}
 C {opin.sym} 4200 -500 0 0 {name=p6 lab=vcn}
 C {opin.sym} 4200 -460 0 0 {name=p7 lab=vcp}
-C {iopin.sym} 4200 -420 0 0 {name=p8 lab=vdd}
+C {opin.sym} 4200 -440 0 0 {name=p10 lab=nbb}
+C {opin.sym} 4200 -420 0 0 {name=p11 lab=pbb}
+C {iopin.sym} 4200 -400 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 4200 -380 0 0 {name=p9 lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {zout.sch -- copy cascodes and PMOS flip into z} 0 -700 0 0 0.5 0.5 {}
 T {PMOS cascode flip of the p copy} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MF1 L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MF1 L=2 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -14,7 +14,7 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=fi}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=f1}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vdd}
-T {wide and short: V_SG near 1.1 V at ss, -20 C} 160 -520 0 0 0.2 0.2 {}
+T {L=2 and wide for 1/f noise; V_SG 1.15 V at ss, -20 C} 160 -520 0 0 0.2 0.2 {}
 T {keeps node fi above 0.4 V at 1.62 V} 160 -495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -350 0 0 {name=MFC1 L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -25,7 +25,7 @@ C {lab_pin.sym} 80 -350 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 120 -320 0 1 {name=l7 lab=fi}
 C {lab_pin.sym} 120 -350 0 1 {name=l8 lab=vdd}
 T {wide-swing cascode: fi is one V_SG below vdd} 160 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MF2 L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MF2 L=2 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -1,0 +1,138 @@
+=============================
+ammnotch design review result
+=============================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed, by reading, against the
+ammnotch specification. Each fault was worked through a concrete failing case.
+A second reading of the corrected plan added four cases (R2-1 to R2-4). The
+table below gives each case, its severity, what was done, and the test or run
+that covers it. Figures quoted elsewhere name their run.
+
+2. Results
+==========
+
+The first table lists the faults of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - At 8 uA and a high trim code the photodiode node fell below vss and
+       its junction conducted.
+     - high
+     - Inputs held near 0.65 V by the follower line; the fixture carries a
+       kit junction diode at iin.
+     - Row ``iin_floor`` (tran.iin_min_v at least 0.1 V, every corner);
+       idd and core benches print iin.
+   * - DR-2
+     - PMOS gate lines referenced to vss moved the current sources with the
+       supply, and the photodiode capacitance fed that into z.
+     - high
+     - PMOS lines come from PMOS diodes at vdd, decoupled to vdd. The
+       follower gate line vb has its source cascoded on the flip's line and
+       3 pF to vss, since its ripple reaches the inputs.
+     - Row ``psrr`` (bench psrr, 0 and 8 uA, searched code).
+   * - DR-3
+     - 50 Ohm at 127.3 kHz and a stable p loop could not both hold.
+     - high
+     - Budget of 50 Ohm up to 10 kHz, 1 kOhm and a p/n difference of
+       200 Ohm at 127.3 kHz; R_s of 5 kOhm between iin and the network.
+     - Rows ``zin_p_10k``, ``zin_n_10k``, ``zin_127k``, ``zin_n_127k``,
+       ``zin_dz_127k`` (bench core); ``stability_fvf_p`` and
+       ``stability_fvf_n`` (bench stab).
+   * - DR-4
+     - The p path lagged the n path more as photocurrent rose and moved the
+       null.
+     - high
+     - Degenerated shunt and copy, p minus n lag budget of 0.6 deg, code
+       searched at 4 uA, attenuation taken as the worst of 0, 4 and 8 uA.
+       The first cut still varies by more than the budget (design notes).
+     - Bench core prints pn_lag_deg at 0, 4 and 8 uA; row
+       ``atten_trimmed`` takes the worst current.
+   * - DR-5
+     - The trim range of the first law stopped short of the fast passive
+       corner.
+     - high
+     - k(code) = 0.76 + 0.02 code, nominal code 12.
+     - Bench trim prints the code chosen; tests/test_passives.py checks the
+       law at every code.
+   * - DR-6
+     - The buffer had a dead band between its two cells at ss, 1.62 V,
+       -20 C.
+     - high
+     - Buffer range 0.45-1.1 V at that corner (section 3 of the datasheet).
+     - Row ``buffer_gain_error``; bench bufgain prints err_full_pct over
+       0.45-1.1 V.
+   * - DR-7
+     - Switch gates coupled supply ripple into R2 twice as strongly as
+       into R1.
+     - medium
+     - Balancing dummy gates on the p side and an RC-filtered supply for
+       the trim drivers.
+     - Row ``psrr`` at the searched code.
+   * - DR-8
+     - The flip's input node was too low for the p copy's cascode at ss,
+       -20 C, 1.62 V.
+     - medium
+     - One cascode line for both copies and for the shunt; a wide flip.
+     - Row ``flip_headroom`` (core.flip_node_v at least 0.35 V).
+   * - DR-9
+     - A model with real path gains misses the 3 % centre.
+     - medium
+     - The model takes the complex p/n ratio from the core bench.
+     - Not built: pending row ``ammnotch:spec:model_centre``.
+   * - DR-10
+     - Separate ngspice sessions per trim code would cost about 26 min.
+     - medium
+     - Each search runs inside one session (benches/trim_search.inc).
+     - .ci/run prints its wall time.
+
+The second table lists the cases of the second reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R2-1
+     - 0.3 V of degeneration left the copies and their cascodes no headroom
+       at the flip input or at z at ss, 1.62 V, -20 C.
+     - high
+     - 0.1 V of degeneration; wide shunt and copy for a low saturation
+       voltage; the noise is recovered with L = 12 um.
+     - Row ``flip_headroom``; bench core at ss_cold.
+   * - R2-2
+     - The follower had no drain-source voltage at ff, 85 C, 8 uA, because
+       its drain was the shunt's gate.
+     - high
+     - Folded follower: the follower's drain goes through a PMOS common-gate
+       device with its gate at vss to a separate shunt gate node with its
+       own NMOS sink.
+     - Bench core at ff_hot; row ``stability_fvf_p``.
+   * - R2-3
+     - A degenerated shunt could not give tens of ohms with a plain
+       follower.
+     - high
+     - The folded node is the high-impedance node, so the loop gain no
+       longer rests on one device's intrinsic gain.
+     - Rows ``zin_p_10k`` and ``zin_n_10k`` at every corner.
+   * - R2-4
+     - The buffer's margin was measured at two input levels only, not at
+       the hand-over between its cells.
+     - medium
+     - The stab bench sweeps z from 0.45 V to 1.1 V in 25 mV steps and
+       takes the worst margin.
+     - Row ``stability_buffer``.
