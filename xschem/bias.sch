@@ -166,9 +166,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -430 0 1 {name=l78 lab=vpt}
 C {lab_pin.sym} 2480 -400 0 0 {name=l79 lab=vpt}
-C {lab_pin.sym} 2520 -370 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 2520 -370 0 1 {name=l80 lab=vx}
 C {lab_pin.sym} 2520 -400 0 1 {name=l81 lab=vss}
-T {0.65 V input level, 0.66-0.74 V over corners} 2560 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 -330 0 0 {name=RX W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 -360 0 1 {name=l144 lab=vx}
+C {lab_pin.sym} 2700 -300 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 2680 -330 0 0 {name=l146 lab=vss}
+T {20 mV lifts the inputs at ff, 85 C, where the top codes} 2740 -340 0 0 0.2 0.2 {}
+T {and 8 uA bring iin closest to vss} 2740 -315 0 0 0.2 0.2 {}
+T {input level 0.67 V, 0.61-0.71 V over corners} 2560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=CVB L=20 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,11 +212,11 @@ C {lab_pin.sym} 3080 -550 0 0 {name=l91 lab=vcn}
 C {lab_pin.sym} 3120 -520 0 1 {name=l92 lab=c5}
 C {lab_pin.sym} 3120 -550 0 1 {name=l93 lab=vss}
 T {cascode replica at its current density} 3160 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3100 -430 0 0 {name=RN5 W=0.5 L=180 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3100 -430 0 0 {name=RN5 W=0.5 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3100 -460 0 1 {name=l94 lab=c5}
 C {lab_pin.sym} 3100 -400 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 3080 -430 0 0 {name=l96 lab=vss}
-T {0.3 V: copy source 0.1 V plus 0.2 V V_DS} 3140 -440 0 0 0.2 0.2 {}
+T {0.27 V: copy source 0.1 V plus 0.17 V V_DS} 3140 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -300 0 0 {name=CVN L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
