@@ -15,6 +15,11 @@ ipd       iin     0   dc 4u ac 1
 .control
 set num_threads=1
 
+* ---- photodiode node ------------------------------------------------------------
+op
+let iin_low = v(iin)
+echo iin_min_v = $&iin_low
+
 * ---- pass band --------------------------------------------------------------------
 ac lin 1 10k 10k
 let depth_pass = mag(v(vout))

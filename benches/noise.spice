@@ -26,5 +26,11 @@ foreach current 0 8u
   echo in_rms_na = $&in_rms_na
   destroy all
 end
+* ---- photodiode node at full scale ---------------------------------------------
+alterparam ipd = 8u
+reset
+op
+let iin_low = v(iin)
+echo iin_min_v = $&iin_low
 .endc
 .end

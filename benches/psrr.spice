@@ -30,5 +30,11 @@ foreach current 0 8u
   echo psrr_1meg_db = $&psrr_at
   destroy all
 end
+* ---- photodiode node at full scale ---------------------------------------------
+alterparam ipd = 8u
+reset
+op
+let iin_low = v(iin)
+echo iin_min_v = $&iin_low
 .endc
 .end

@@ -49,6 +49,14 @@ foreach current 0 8u
   destroy all
 end
 
+* ---- photodiode node at full scale ---------------------------------------------
+alterparam ipd = 8u
+reset
+op
+let iin_low = v(iin)
+echo iin_min_v = $&iin_low
+destroy all
+
 * ---- buffer over its input range, 25 mV steps --------------------------------------
 alterparam ipd = 0
 alterparam inj_n = 0

@@ -26,5 +26,11 @@ foreach current 0 4u 8u
   echo atten_db = $&trim_atten
   destroy all
 end
+* ---- photodiode node at full scale ---------------------------------------------
+alterparam ipd = 8u
+reset
+op
+let iin_low = v(iin)
+echo iin_min_v = $&iin_low
 .endc
 .end
