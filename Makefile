@@ -17,7 +17,7 @@ XSCHEM_DEPS  := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 CORNER ?= tt
 BENCH  ?= tran
 
-.PHONY: all netlist passives check-passives test check signoff sim typical clean
+.PHONY: all netlist passives check-passives test check signoff sim typical plots clean
 
 all: netlist
 
@@ -57,6 +57,10 @@ signoff: netlist
 
 sim: netlist
 	signoff sim signoff/ammnotch.toml $(BENCH) --corner $(CORNER)
+
+# datasheet curves from the last whole sign-off run
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --run $(BUILD)/signoff/ammnotch --out doc/img
 
 # main job: the whole circuit in the time domain at typical
 typical: netlist

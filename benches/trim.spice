@@ -26,6 +26,15 @@ foreach current 0 4u 8u
   echo atten_db = $&trim_atten
   destroy all
 end
+* ---- response at 4 uA for the datasheet ------------------------------------------
+alterparam ipd = 4u
+reset
+ac dec 50 1k 1meg
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat v(vout)
+destroy all
+
 * ---- photodiode node at full scale ---------------------------------------------
 alterparam ipd = 8u
 reset

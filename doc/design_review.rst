@@ -40,7 +40,9 @@ The first table lists the faults of the first review.
      - PMOS lines come from PMOS diodes at vdd, decoupled to vdd. The
        follower gate line vb has its source cascoded on the flip's line and
        3 pF to vss, since its ripple reaches the inputs.
-     - Row ``psrr`` (bench psrr, 0 and 8 uA, searched code).
+     - Row ``psrr`` (bench psrr, 0 and 8 uA, searched code). The row is
+       still missed (24.4 dB at ss_cold) through another path, the follower
+       current sources; it is pending (design notes, note 2.8).
    * - DR-3
      - 50 Ohm at 127.3 kHz and a stable p loop could not both hold.
      - high
@@ -71,7 +73,8 @@ The first table lists the faults of the first review.
      - high
      - Buffer range 0.45-1.1 V at that corner (section 3 of the datasheet).
      - Row ``buffer_gain_error``; bench bufgain prints err_full_pct over
-       0.45-1.1 V.
+       0.45-1.1 V and each cell's window (0.50-1.10 V and 0.45-0.66 V at
+       ss_cold).
    * - DR-7
      - Switch gates coupled supply ripple into R2 twice as strongly as
        into R1.
@@ -94,7 +97,8 @@ The first table lists the faults of the first review.
      - Separate ngspice sessions per trim code would cost about 26 min.
      - medium
      - Each search runs inside one session (benches/trim_search.inc).
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time; the whole sign-off took about 2 min on
+       8 cores.
 
 The second table lists the cases of the second reading.
 

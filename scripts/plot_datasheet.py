@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# plot_datasheet.py    Datasheet curves from a sign-off run
+# -----------------------------------------------------------------------------
+# Reads the trim and tran runs of a signoff run folder and writes the PNG
+# files that doc/datasheet.rst shows.
+
+import argparse
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def response_plot(run, out):
+    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "trim", f"{corner}_temp_27", "response.dat")
+        data = measure.read_wrdata(path, ["v(vout)"])
+        freq = data["frequency"]
+        gain = np.abs(data["v(vout)"]) / 1e3
+        axis.semilogx(freq, 20 * np.log10(gain), label=f"{corner}, 27 C")
+    axis.axvline(127.3e3, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("transresistance (dB re 1 kOhm)")
+    axis.set_ylim(-10, 40)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Trimmed response, 4 uA, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def tran_plot(run, out):
+    path = os.path.join(run, "spec", "tran", "tt", "tran.dat")
+    data = measure.read_wrdata(path, ["v(vout)", "v(iin)"])
+    time = data["time"] * 1e6
+    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    axis.plot(time, data["v(vout)"], linewidth=0.7, label="vout")
+    axis.plot(time, data["v(iin)"], linewidth=0.7, label="iin")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Power-up, 8 uA step, 4 uA with 10 kHz tone and 127.3 kHz carrier, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="plot_datasheet.py")
+    parser.add_argument("--run", default="build/signoff/ammnotch", help="signoff run folder")
+    parser.add_argument("--out", default="doc/img", help="folder for the PNG files")
+    options = parser.parse_args(argv)
+    if not os.path.isdir(options.out):
+        print(f"plot_datasheet.py: no folder {options.out}", file=sys.stderr)
+        return 1
+    try:
+        response_plot(options.run, os.path.join(options.out, "response.png"))
+        tran_plot(options.run, os.path.join(options.out, "tran_tt.png"))
+    except measure.MeasureError as error:
+        print(f"plot_datasheet.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
