@@ -17,7 +17,7 @@ XSCHEM_DEPS  := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 CORNER ?= tt
 BENCH  ?= tran
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots clean
+.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench clean
 
 all: netlist
 
@@ -61,6 +61,17 @@ sim: netlist
 # datasheet curves from the last whole sign-off run
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --run $(BUILD)/signoff/ammnotch --out doc/img
+
+# the buffer's own block bench at tt, outside the sign-off (buffer is not a listed cell)
+buffer-bench: netlist
+	@mkdir -p $(BUILD)/buffer_bench
+	{ head -n 1 benches/buffer_block.spice; \
+	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".param vdd=1.8"; \
+	  echo ".include ../netlist/core.spice"; \
+	  tail -n +2 benches/buffer_block.spice; } > $(BUILD)/buffer_bench/run.spice
+	cd $(BUILD)/buffer_bench && ngspice -b run.spice > run.log 2>&1
+	@grep -E '^[a-z_]+ = ' $(BUILD)/buffer_bench/run.log
 
 # main job: the whole circuit in the time domain at typical
 typical: netlist

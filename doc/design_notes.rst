@@ -161,6 +161,16 @@ transient while the AC response looked clean. The mirror is now small with
 source resistors for noise, and a 25 fF capacitor on its diode node brings
 the loop to 63-69 deg.
 
+3.7 Buffer budgets left open
+----------------------------
+
+The buffer's block bench (``make buffer-bench``, tt) gives 11.5 uV of
+input-referred noise against a 10 uV budget, 680 fF of input capacitance
+against about 500 fF, and 44 dB of supply rejection at z = 0.45 V against
+45 dB. The noise comes from the 1/f noise of the NMOS input pair; more gate
+area would cut it but add input capacitance. The whole-circuit noise row is
+met (0.92 nA worst), so the pair was left at its size.
+
 4. Passive network and trim drivers
 ===================================
 

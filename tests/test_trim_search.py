@@ -1,0 +1,44 @@
+# -----------------------------------------------------------------------------
+# test_trim_search.py    The 27 C trim search fragment on known traps
+# -----------------------------------------------------------------------------
+
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "trim_search_trap.spice"
+FRAGMENT = ROOT / "benches" / "trim_search.inc"
+
+
+def search(tmp_path, best):
+    deck = CASE.read_text().replace("TRIM_SEARCH", str(FRAGMENT))
+    deck = deck.replace("best = 17", f"best = {best}")
+    path = tmp_path / "case.spice"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    codes = re.findall(r"^code = (\S+)$", run.stdout, re.M)
+    assert len(codes) == 1, run.stdout + run.stderr
+    return int(codes[0])
+
+
+@pytest.mark.parametrize("best", [3, 17, 28])
+def test_search_finds_the_trap(tmp_path, best):
+    assert search(tmp_path, best) == best
+
+
+def test_search_low_and_high_ends(tmp_path):
+    assert search(tmp_path, 0) == 0
+    assert search(tmp_path, 31) == 31
+
+
+def test_missing_fragment_fails(tmp_path):
+    deck = CASE.read_text().replace("TRIM_SEARCH", str(tmp_path / "nothing.inc"))
+    path = tmp_path / "case.spice"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert not re.search(r"^code = ", run.stdout, re.M)

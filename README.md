@@ -82,7 +82,8 @@ make check        # tests: netlists, generated files, unit tests and the whole s
 `.ci/run` installs what the tests import and calls `make check`. Other targets:
 `make netlist`, `make sim BENCH=noise CORNER=ss_cold`, `make passives` (types
 out the passive cells again), `make plots` (datasheet curves from the last
-whole run; needs matplotlib).
+whole run; needs matplotlib) and `make buffer-bench` (the buffer's own block
+bench at tt, outside the sign-off).
 
 ## Tools
 
