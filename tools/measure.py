@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -402,3 +403,23 @@ def worst(values, kind):
     pick = min if kind == "min" else max
     label, value = pick(items, key=lambda item: item[1])
     return value, label
+
+
+# -----------------------------------------------------------------------------
+# Post scripts
+# -----------------------------------------------------------------------------
+
+def post_main(prog, figures, options):
+    """Run figures(folder, options) on $SIGNOFF_DIR and print name = value lines."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{prog}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        results = figures(folder, options)
+    except MeasureError as error:
+        print(f"{prog}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -74,18 +74,7 @@ def figures(folder, options):
 
 def main(argv=None):
     options = parse(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post_stab.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        results = figures(folder, options)
-    except measure.MeasureError as error:
-        print(f"post_stab.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("post_stab.py", figures, options)
 
 
 if __name__ == "__main__":
