@@ -32,7 +32,6 @@ while search_index < 32
 end
 set code_best = "$&search_best"
 echo code = $code_best
-print search_atten
 let search_best_atten = search_atten[search_best]
 echo search_atten_db = $&search_best_atten
 
