@@ -31,10 +31,6 @@ foreach current 0 8u
   destroy all
 end
 * ---- photodiode node at full scale ---------------------------------------------
-alterparam ipd = 8u
-reset
-op
-let iin_low = v(iin)
-echo iin_min_v = $&iin_low
+.include benches/iin_full_scale.inc
 .endc
 .end

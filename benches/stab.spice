@@ -50,12 +50,7 @@ foreach current 0 8u
 end
 
 * ---- photodiode node at full scale ---------------------------------------------
-alterparam ipd = 8u
-reset
-op
-let iin_low = v(iin)
-echo iin_min_v = $&iin_low
-destroy all
+.include benches/iin_full_scale.inc
 
 * ---- buffer over its input range, 25 mV steps --------------------------------------
 alterparam ipd = 0

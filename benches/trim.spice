@@ -36,10 +36,6 @@ wrdata response.dat v(vout)
 destroy all
 
 * ---- photodiode node at full scale ---------------------------------------------
-alterparam ipd = 8u
-reset
-op
-let iin_low = v(iin)
-echo iin_min_v = $&iin_low
+.include benches/iin_full_scale.inc
 .endc
 .end

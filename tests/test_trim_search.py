@@ -13,13 +13,16 @@ CASE = ROOT / "tests" / "cases" / "trim_search_trap.spice"
 FRAGMENT = ROOT / "benches" / "trim_search.inc"
 
 
-def search(tmp_path, best):
-    deck = CASE.read_text().replace("TRIM_SEARCH", str(FRAGMENT))
-    deck = deck.replace("best = 17", f"best = {best}")
+def run_deck(tmp_path, deck):
     path = tmp_path / "case.spice"
     path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+
+
+def search(tmp_path, best):
+    deck = CASE.read_text().replace("TRIM_SEARCH", str(FRAGMENT))
+    run = run_deck(tmp_path, deck.replace("best = 17", f"best = {best}"))
     codes = re.findall(r"^code = (\S+)$", run.stdout, re.M)
     assert len(codes) == 1, run.stdout + run.stderr
     return int(codes[0])
@@ -37,8 +40,5 @@ def test_search_low_and_high_ends(tmp_path):
 
 def test_missing_fragment_fails(tmp_path):
     deck = CASE.read_text().replace("TRIM_SEARCH", str(tmp_path / "nothing.inc"))
-    path = tmp_path / "case.spice"
-    path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=120)
+    run = run_deck(tmp_path, deck)
     assert not re.search(r"^code = ", run.stdout, re.M)
