@@ -17,7 +17,12 @@ XSCHEM_DEPS  := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 CORNER ?= tt
 BENCH  ?= tran
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench clean
+MAGIC          ?= magic
+MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT         := $(BUILD)/layout
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png clean
 
 all: netlist
 
@@ -41,6 +46,20 @@ check-passives:
 	$(PYTHON) scripts/passives.py --out $(BUILD)/passives
 	cmp $(BUILD)/passives/notch_rc.spice spice/notch_rc.spice
 	cmp $(BUILD)/passives/rz.spice spice/rz.spice
+
+# ---- layout --------------------------------------------------------------------
+# Magic runs the assembly script in the output folder, which holds no .mag
+# file that could stand in for a generated device.
+layout: $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -n 20 $(LAYOUT)/magic.log; echo "no layout for core"; exit 1; }
+
+layout-png: $(LAYOUT)/core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/img/core_layout.png
 
 # ---- tests ---------------------------------------------------------------------
 test: netlist

@@ -393,28 +393,3 @@ C {lab_pin.sym} 620 950 0 1 {name=l_mnt3_s lab=nt3}
 C {lab_pin.sym} 620 920 0 1 {name=l_mnt3_b lab=vss}
 T {four nb units in series: Ib/4 tail,} 670 900 0 0 0.2 0.2 {}
 T {which is the PMOS cell's whole bias} 670 925 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 1030 0 0 0.3 0.3 {}
-C {capa.sym} 0 1120 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 0 1090 0 1 {name=l_cw1_p lab=z}
-C {lab_pin.sym} 0 1150 0 1 {name=l_cw1_m lab=vss}
-C {capa.sym} 160 1120 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 160 1090 0 1 {name=l_cw2_p lab=vout}
-C {lab_pin.sym} 160 1150 0 1 {name=l_cw2_m lab=vss}
-C {capa.sym} 320 1120 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 320 1090 0 1 {name=l_cw3_p lab=sn}
-C {lab_pin.sym} 320 1150 0 1 {name=l_cw3_m lab=vss}
-C {capa.sym} 480 1120 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 480 1090 0 1 {name=l_cw4_p lab=sp}
-C {lab_pin.sym} 480 1150 0 1 {name=l_cw4_m lab=vss}
-C {capa.sym} 640 1120 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 640 1090 0 1 {name=l_cw5_p lab=an}
-C {lab_pin.sym} 640 1150 0 1 {name=l_cw5_m lab=vss}
-C {capa.sym} 800 1120 0 0 {name=CW6 m=1 value=3f}
-C {lab_pin.sym} 800 1090 0 1 {name=l_cw6_p lab=ap}
-C {lab_pin.sym} 800 1150 0 1 {name=l_cw6_m lab=vss}
-C {capa.sym} 960 1120 0 0 {name=CW7 m=1 value=3f}
-C {lab_pin.sym} 960 1090 0 1 {name=l_cw7_p lab=gn}
-C {lab_pin.sym} 960 1150 0 1 {name=l_cw7_m lab=vss}
-C {capa.sym} 1120 1120 0 0 {name=CW8 m=1 value=3f}
-C {lab_pin.sym} 1120 1090 0 1 {name=l_cw8_p lab=dp}
-C {lab_pin.sym} 1120 1150 0 1 {name=l_cw8_m lab=vss}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {fvf_in.sch -- folded flipped voltage follower input} 0 -700 0 0 0.5 0.5 {}
 T {Current source of the follower} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -520 0 0 {name=RA W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -520 0 0 {name=RA W=1.41 L=33.84 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -550 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 -490 0 1 {name=l2 lab=sa}
 C {lab_pin.sym} 80 -520 0 0 {name=l3 lab=vss}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 920 -370 0 1 {name=l14 lab=b}
 C {lab_pin.sym} 920 -400 0 1 {name=l15 lab=vdd}
 T {gate at vss holds node a one V_SG up,} 960 -420 0 0 0.2 0.2 {}
 T {so M1 keeps V_DS at ff, 85 C} 960 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MS L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MS L=8 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,9 +49,9 @@ C {lab_pin.sym} 920 -230 0 1 {name=l16 lab=b}
 C {lab_pin.sym} 880 -200 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 920 -170 0 1 {name=l18 lab=ss}
 C {lab_pin.sym} 920 -200 0 1 {name=l19 lab=vss}
-T {fold sink 2.5 uA, 0.3 V of degeneration:} 960 -210 0 0 0.2 0.2 {}
-T {its noise reaches the copy unsuppressed} 960 -185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -80 0 0 {name=RS W=1 L=370 model=res_high_po spiceprefix=X mult=1}
+T {fold sink 2.5 uA, 0.3 V of degeneration, wide so it} 960 -210 0 0 0.2 0.2 {}
+T {stays saturated when b falls at 8 uA, ff, 85 C} 960 -185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 -80 0 0 {name=RS W=1.41 L=521.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -110 0 1 {name=l20 lab=ss}
 C {lab_pin.sym} 900 -50 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 880 -80 0 0 {name=l22 lab=vss}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 120 130 0 1 {name=l25 lab=d2}
 C {lab_pin.sym} 120 100 0 1 {name=l26 lab=vss}
 T {same line as the copy cascode, so M2 and M3} 160 80 0 0 0.2 0.2 {}
 T {see equal V_DS and the copy ratio holds} 160 105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=M2 L=12 W=48 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=M2 L=6 W=96 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -74,14 +74,14 @@ C {lab_pin.sym} 120 220 0 1 {name=l27 lab=d2}
 C {lab_pin.sym} 80 250 0 0 {name=l28 lab=b}
 C {lab_pin.sym} 120 280 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 120 250 0 1 {name=l30 lab=vss}
-T {long L for 1/f noise; its gate area} 160 230 0 0 0.2 0.2 {}
-T {is the loop's dominant capacitance} 160 255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 380 0 0 {name=R2 W=1 L=26 model=res_high_po spiceprefix=X mult=1}
+T {W/L 16 keeps V_DSAT near 0.1 V at ff, 85 C;} 160 230 0 0 0.2 0.2 {}
+T {its gate area is the loop's dominant capacitance} 160 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 380 0 0 {name=R2 W=1.41 L=36.66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 350 0 1 {name=l31 lab=s2}
 C {lab_pin.sym} 100 410 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 80 380 0 0 {name=l33 lab=vss}
 T {0.1 V at 12 uA, leaves the copy headroom} 140 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M3 L=12 W=48 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M3 L=6 W=96 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 580 250 0 0 {name=l35 lab=b}
 C {lab_pin.sym} 620 280 0 1 {name=l36 lab=s3}
 C {lab_pin.sym} 620 250 0 1 {name=l37 lab=vss}
 T {1:1 copy of M2} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 380 0 0 {name=R3 W=1 L=26 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 380 0 0 {name=R3 W=1.41 L=36.66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 350 0 1 {name=l38 lab=s3}
 C {lab_pin.sym} 600 410 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 580 380 0 0 {name=l40 lab=vss}

@@ -6,17 +6,17 @@ S {}
 E {}
 T {zout.sch -- copy cascodes and PMOS flip into z} 0 -700 0 0 0.5 0.5 {}
 T {PMOS cascode flip of the p copy} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=RF1 W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=RF1 W=1.41 L=5.92 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -630 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 300 -570 0 1 {name=l26 lab=sf1}
 C {lab_pin.sym} 280 -600 0 0 {name=l27 lab=vss}
-T {60 mV at 12 uA halves the flip's 1/f noise;} 340 -610 0 0 0.2 0.2 {}
-T {all the headroom left at ss, -20 C, 1.62 V} 340 -585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=RF2 W=1 L=14 model=res_high_po spiceprefix=X mult=1}
+T {25 mV only: fi must stay high at ss, -20 C, 1.62 V,} 340 -610 0 0 0.2 0.2 {}
+T {where the copy cascode under it sets supply rejection} 340 -585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -600 0 0 {name=RF2 W=1.41 L=5.92 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -630 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 800 -570 0 1 {name=l29 lab=sf2}
 C {lab_pin.sym} 780 -600 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MF1 L=2 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MF1 L=2 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -24,8 +24,8 @@ C {lab_pin.sym} 120 -530 0 1 {name=l1 lab=sf1}
 C {lab_pin.sym} 80 -500 0 0 {name=l2 lab=fi}
 C {lab_pin.sym} 120 -470 0 1 {name=l3 lab=f1}
 C {lab_pin.sym} 120 -500 0 1 {name=l4 lab=vdd}
-T {L=2 and wide for 1/f noise; V_SG 1.15 V at ss, -20 C} 160 -520 0 0 0.2 0.2 {}
-T {keeps node fi above 0.4 V at 1.62 V} 160 -495 0 0 0.2 0.2 {}
+T {L=2 for 1/f noise, wide for a low V_SG at ss, -20 C} 160 -520 0 0 0.2 0.2 {}
+T {keeps node fi above 0.45 V at 1.62 V} 160 -495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -350 0 0 {name=MFC1 L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -35,7 +35,7 @@ C {lab_pin.sym} 80 -350 0 0 {name=l6 lab=vcp}
 C {lab_pin.sym} 120 -320 0 1 {name=l7 lab=fi}
 C {lab_pin.sym} 120 -350 0 1 {name=l8 lab=vdd}
 T {wide-swing cascode: fi is one V_SG below vdd} 160 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MF2 L=2 W=120 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MF2 L=2 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

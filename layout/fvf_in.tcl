@@ -1,0 +1,384 @@
+# -----------------------------------------------------------------------------
+# fvf_in.tcl -- folded flipped-voltage-follower input cell
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+# ---- devices -----------------------------------------------------------------
+# M2 (shunt) and M3 (copy) are drawn as two halves each in a common-centroid
+# quad with dummies, so their rows give one half; RS is a string of equal units
+# and RD a dummy beside R3.
+#       name   model               sizes
+set fvf_devices {
+    M2     nfet_01v8           {W 24     L 12     nf 2}
+    M3     nfet_01v8           {W 24     L 12     nf 2}
+    MD     nfet_01v8           {W 12     L 12     nf 1}
+    M1     nfet_01v8           {W 40     L 0.5    nf 4}
+    MPA    pfet_01v8           {W 48     L 3      nf 6}
+    MCG    pfet_01v8           {W 20     L 0.5    nf 2}
+    MS     nfet_01v8           {W 2      L 8      nf 1}
+    MC2    nfet_01v8           {W 20     L 0.5    nf 2}
+    RA     res_high_po_1p41    {L 33.84}
+    RS     res_high_po_1p41    {L 37.27}
+    R2     res_high_po_1p41    {L 36.66}
+    R3     res_high_po_1p41    {L 36.66}
+    RD     res_high_po_1p41    {L 36.66}
+}
+set rs_units 14
+
+# ---- spacing -----------------------------------------------------------------
+set margin      1.0
+set gap         0.5
+set res_pitch   1.89
+set channel     3.0
+set row_gap     1.5
+
+foreach {name model sizes} $fvf_devices {
+    set fvf_model($name) $model
+    set fvf_size($name) $sizes
+}
+
+proc fvf_extent {kind} {
+    return [device_extent $::fvf_model($kind) {*}$::fvf_size($kind)]
+}
+
+proc fvf_place {name kind x y} {
+    return [place_device $name $::fvf_model($kind) $x $y {*}$::fvf_size($kind)]
+}
+
+proc fvf_in_draw {} {
+    global margin gap res_pitch channel row_gap rs_units
+    cell_begin fvf_in
+
+    lassign [fvf_extent MD] dummy_w dummy_h
+    lassign [fvf_extent M2] unit_w unit_h
+    lassign [fvf_extent RS] res_w rs_h
+    lassign [fvf_extent R2] res_w r2_h
+    lassign [fvf_extent RA] res_w ra_h
+    lassign [fvf_extent M1] m1_w m1_h
+    lassign [fvf_extent MPA] mpa_w mpa_h
+    lassign [fvf_extent MCG] mcg_w mcg_h
+    lassign [fvf_extent MS] ms_w ms_h
+    lassign [fvf_extent MC2] mc2_w mc2_h
+
+    # ---- floorplan -------------------------------------------------------
+    set x_d1 [expr {$margin + $dummy_w / 2.0}]
+    set x_a [expr {$x_d1 + $dummy_w / 2.0 + $gap + $unit_w / 2.0}]
+    set x_b [expr {$x_a + $unit_w + $gap}]
+    set x_d2 [expr {$x_b + $unit_w / 2.0 + $gap + $dummy_w / 2.0}]
+    set mirror_right [expr {$x_d2 + $dummy_w / 2.0}]
+    set xm [on_grid [expr {($x_a + $x_b) / 2.0}]]
+
+    set bank_bottom $margin
+    set bank_top [expr {$bank_bottom + max($rs_h, $r2_h, $ra_h)}]
+    set yc1 [expr {$bank_top + $channel + $unit_h / 2.0}]
+    set yc2 [expr {$yc1 + $unit_h + $row_gap}]
+    set y_mid [on_grid [expr {($yc1 + $yc2) / 2.0}]]
+
+    set x_r2 [on_grid [expr {$xm - $res_pitch / 2.0}]]
+    set x_r3 [on_grid [expr {$xm + $res_pitch / 2.0}]]
+    set x_rd [on_grid [expr {$xm + 1.5 * $res_pitch}]]
+    set x_ra [on_grid [expr {$xm + 2.5 * $res_pitch}]]
+    set xr0 [on_grid [expr {$x_ra + $res_w / 2.0 + 1.5}]]
+
+    # PMOS band: tap ring 0.2 inside its n-well, devices 0.5 inside the ring
+    set ring_in 0.2
+    set ring_w 0.41
+    set dev_in 0.5
+    set x_mpa [expr {$xr0 + $ring_in + $ring_w + $dev_in + $mpa_w / 2.0}]
+    set x_mcg [expr {$x_mpa + $mpa_w / 2.0 + 1.0 + $mcg_w / 2.0}]
+    set nw_x0 $xr0
+    set nw_x1 [expr {$x_mcg + $mcg_w / 2.0 + $dev_in + $ring_w + $ring_in}]
+    set nw_y1 $bank_top
+    set nw_y0 [expr {$nw_y1 - max($mpa_h, $mcg_h) - 2 * ($dev_in + $ring_w + $ring_in)}]
+    set y_p [on_grid [expr {($nw_y0 + $nw_y1) / 2.0}]]
+
+    # isolated p-well of the follower: its tap ring, the p-well, the deep
+    # n-well 1.05 inside its n-well ring, which reaches 0.45 outside
+    set tap_half_x [expr {$m1_w / 2.0 + 0.6 + $ring_w}]
+    set tap_half_y [expr {$m1_h / 2.0 + 0.6 + $ring_w}]
+    set pw_half_x [expr {$tap_half_x + 0.5}]
+    set pw_half_y [expr {$tap_half_y + 0.5}]
+    set dn_half_x [expr {$pw_half_x + 1.05}]
+    set dn_half_y [expr {$pw_half_y + 1.05}]
+    set nr_half_x [expr {$dn_half_x + 0.45}]
+    set nr_half_y [expr {$dn_half_y + 0.45}]
+    # The deep n-well keeps 4.5 um from any other n-well.
+    set x_m1 [on_grid [expr {$xr0 + $nr_half_x}]]
+    set y_m1 [on_grid [expr {$nw_y0 - 4.6 - $dn_half_y}]]
+
+    set x_mc2 [on_grid [expr {$x_m1 + $nr_half_x + 1.0 + $mc2_w / 2.0}]]
+    set ms_drain_x [on_grid $x_mcg]
+    set x_ms [on_grid [expr {$ms_drain_x - ($ms_w / 2.0 - 0.145)}]]
+    set y_ms [on_grid [expr {$y_m1 - 4.0}]]
+
+    set width [on_grid [expr {max($mirror_right, $nw_x1) + $margin}]]
+    set height [on_grid [expr {$yc2 + $unit_h / 2.0 + $margin}]]
+    set edge [expr {$height - 0.15}]
+
+    # ---- mirror quad -------------------------------------------------------
+    fvf_place MD1L MD $x_d1 $yc1
+    fvf_place M2A M2 $x_a $yc1
+    fvf_place M3A M3 $x_b $yc1
+    fvf_place MD1R MD $x_d2 $yc1
+    fvf_place MD2L MD $x_d1 $yc2
+    fvf_place M3B M3 $x_a $yc2
+    fvf_place M2B M2 $x_b $yc2
+    fvf_place MD2R MD $x_d2 $yc2
+
+    # ---- resistors ---------------------------------------------------------
+    for {set k 1} {$k <= $rs_units} {incr k} {
+        set x [expr {$x_r2 - ($rs_units + 1 - $k) * $res_pitch}]
+        fvf_place RS$k RS $x [expr {$bank_bottom + $rs_h / 2.0}]
+    }
+    fvf_place R2 R2 $x_r2 [expr {$bank_bottom + $r2_h / 2.0}]
+    fvf_place R3 R3 $x_r3 [expr {$bank_bottom + $r2_h / 2.0}]
+    fvf_place RD RD $x_rd [expr {$bank_bottom + $r2_h / 2.0}]
+    fvf_place RA RA $x_ra [expr {$bank_bottom + $ra_h / 2.0}]
+
+    # ---- follower side -----------------------------------------------------
+    fvf_place MPA MPA $x_mpa $y_p
+    fvf_place MCG MCG $x_mcg $y_p
+    fvf_place M1 M1 $x_m1 $y_m1
+    fvf_place MC2 MC2 $x_mc2 $y_m1
+    fvf_place MS MS $x_ms $y_ms
+
+    # ---- wells and rings ---------------------------------------------------
+    tap_ring ptap 0 0 $width $height
+
+    # substrate taps between the mirror rows keep every n-diffusion within
+    # the latch-up distance
+    tap_strip ptap 0 $width $y_mid
+    tap_strip ptap [expr {$x_m1 + $nr_half_x + 0.5}] $width [expr {$y_ms - 2.5}]
+
+    paint_rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
+    tap_ring ntap [expr {$nw_x0 + $ring_in}] [expr {$nw_y0 + $ring_in}] \
+        [expr {$nw_x1 - $ring_in}] [expr {$nw_y1 - $ring_in}]
+
+    set pw [list [expr {$x_m1 - $pw_half_x}] [expr {$y_m1 - $pw_half_y}] \
+        [expr {$x_m1 + $pw_half_x}] [expr {$y_m1 + $pw_half_y}]]
+    paint_rect dnwell [expr {$x_m1 - $dn_half_x}] [expr {$y_m1 - $dn_half_y}] \
+        [expr {$x_m1 + $dn_half_x}] [expr {$y_m1 + $dn_half_y}]
+    foreach {a b c d} [list \
+        [expr {$x_m1 - $nr_half_x}] [expr {$y_m1 - $nr_half_y}] [expr {$x_m1 + $nr_half_x}] [lindex $pw 1] \
+        [expr {$x_m1 - $nr_half_x}] [lindex $pw 3] [expr {$x_m1 + $nr_half_x}] [expr {$y_m1 + $nr_half_y}] \
+        [expr {$x_m1 - $nr_half_x}] [lindex $pw 1] [lindex $pw 0] [lindex $pw 3] \
+        [lindex $pw 2] [lindex $pw 1] [expr {$x_m1 + $nr_half_x}] [lindex $pw 3]] {
+        paint_rect nwell $a $b $c $d
+    }
+    set ntap_half_x [expr {($nr_half_x + $pw_half_x) / 2.0 + $ring_w / 2.0}]
+    set ntap_half_y [expr {($nr_half_y + $pw_half_y) / 2.0 + $ring_w / 2.0}]
+    tap_ring ntap [expr {$x_m1 - $ntap_half_x}] [expr {$y_m1 - $ntap_half_y}] \
+        [expr {$x_m1 + $ntap_half_x}] [expr {$y_m1 + $ntap_half_y}]
+    tap_ring ptap [expr {$x_m1 - $tap_half_x}] [expr {$y_m1 - $tap_half_y}] \
+        [expr {$x_m1 + $tap_half_x}] [expr {$y_m1 + $tap_half_y}]
+    # The p-well to deep n-well junction is not extracted; the schematic
+    # carries it as a diode of this area and perimeter.
+    puts [format "fvf_in p-well: area %.2f um2, perimeter %.2f um" \
+        [expr {4 * $pw_half_x * $pw_half_y}] [expr {4 * ($pw_half_x + $pw_half_y)}]]
+
+    # ring centre lines
+    set ring_left [expr {$ring_w / 2.0}]
+    set ring_bottom [expr {$ring_w / 2.0}]
+    set ring_top [expr {$height - $ring_w / 2.0}]
+    set iso_tap_top [expr {$y_m1 + $tap_half_y - $ring_w / 2.0}]
+    set iso_tap_right [expr {$x_m1 + $tap_half_x - $ring_w / 2.0}]
+    set iso_ntap_left [expr {$x_m1 - $ntap_half_x + $ring_w / 2.0}]
+    set band_tap_top [expr {$nw_y1 - $ring_in - $ring_w / 2.0}]
+
+    # ---- mirror wiring -----------------------------------------------------
+    # bus heights in each row, as fractions of the finger
+    set step [expr {[dict get $::device_info(M2A) w] / 6.0}]
+    foreach row {1 2} yc [list $yc1 $yc2] {
+        set level($row,s2)  [on_grid [expr {$yc - 2 * $step}]]
+        set level($row,s3)  [on_grid [expr {$yc - $step}]]
+        set level($row,vss) [on_grid $yc]
+        set level($row,d2)  [on_grid [expr {$yc + $step}]]
+        set level($row,cp)  [on_grid [expr {$yc + 2 * $step}]]
+    }
+
+    # gates: top straps of row 1, bottom straps of row 2, joined between rows
+    set g1 [gate_y M2A top]
+    set g2 [gate_y M3B bottom]
+    paint_wire m1 [expr {[sd_x M2A 0] + 0.165}] $g1 [expr {[sd_x M3A 2] - 0.165}] $g1
+    paint_wire m1 [expr {[sd_x M3B 0] + 0.165}] $g2 [expr {[sd_x M2B 2] - 0.165}] $g2
+    foreach x [list $x_a $x_b] { paint_wire m1 $x $g1 $x $g2 }
+
+    # dummies: every terminal on vss
+    foreach {name side} {MD1L top MD1R top MD2L bottom MD2R bottom} {
+        lassign [sd_span $name] low high
+        set gy [gate_y $name $side]
+        set from [expr {$side eq "top" ? $high - 0.1 : $low + 0.1}]
+        paint_rect m1 [expr {[sd_x $name 0] - 0.115}] $from [expr {[sd_x $name 1] + 0.115}] \
+            [expr {$gy + ($side eq "top" ? 0.115 : -0.115)}]
+    }
+
+    foreach row {1 2} left [list MD1L MD2L] first [list M2A M3B] second [list M3A M2B] right [list MD1R MD2R] {
+        set first_net [expr {[string match M2* $first] ? "s2" : "s3"}]
+        set first_drain [expr {[string match M2* $first] ? "d2" : "cp"}]
+        set second_net [expr {[string match M2* $second] ? "s2" : "s3"}]
+        set second_drain [expr {[string match M2* $second] ? "d2" : "cp"}]
+        sd_strap $first even $level($row,$first_net)
+        sd_strap $first odd $level($row,$first_drain)
+        sd_strap $second even $level($row,$second_net)
+        sd_strap $second odd $level($row,$second_drain)
+        foreach name [list $left $right] {
+            foreach k {0 1} { drop_via [sd_x $name $k] $level($row,vss) m1 m2 }
+        }
+        set y $level($row,vss)
+        drop_via $ring_left $y m1 m2
+        paint_wire m2 $ring_left $y [sd_x $right 1] $y
+        foreach net {s2 s3} {
+            set y $level($row,$net)
+            paint_wire m2 [sd_x $first 0] $y [sd_x $second 2] $y
+        }
+        foreach net {d2 cp} {
+            set y $level($row,$net)
+            paint_wire m2 [sd_x $first 1] $y [expr {$x_mc2 + 2.0}] $y
+        }
+    }
+
+    # sources down to R2 and R3, copy output up to the edge
+    foreach net {s2 s3} x [list $x_r2 $x_r3] res {R2 R3} {
+        lassign [res_end $res top] rx ry
+        drop_via $x $level(1,$net) m2 m3
+        drop_via $x $level(2,$net) m2 m3
+        drop_via $rx $ry m1 m3
+        paint_wire m3 $x $ry $x $level(2,$net)
+    }
+    set x_cp [on_grid [expr {$xm + 2.5}]]
+    drop_via $x_cp $level(1,cp) m2 m3
+    drop_via $x_cp $level(2,cp) m2 m3
+    paint_wire m3 $x_cp $level(1,cp) $x_cp $edge
+
+    # ---- resistor string and ends ------------------------------------------
+    for {set k 1} {$k < $rs_units} {incr k} {
+        set side [expr {$k % 2 ? "top" : "bottom"}]
+        lassign [res_end RS$k $side] x1 y1
+        lassign [res_end RS[expr {$k + 1}] $side] x2 y2
+        paint_wire m1 $x1 $y1 $x2 $y2
+    }
+    foreach name {RS1 R2 R3 RD} {
+        lassign [res_end $name bottom] x y
+        paint_wire m1 $x $ring_bottom $x $y
+    }
+    lassign [res_end RD top] x y
+    paint_wire m1 $x $y $x $ring_bottom
+
+    # ---- follower side wiring ----------------------------------------------
+    set x_vdd [on_grid [expr {$xr0 + 1.6}]]
+    set x_in [on_grid [expr {$x_m1 - 2.0}]]
+    set x_vb [on_grid [expr {$x_m1 - 1.0}]]
+    set x_a_line [on_grid [expr {$x_m1 + 1.0}]]
+    set x_vcn $x_mc2
+    set x_d2 [on_grid [expr {$x_mc2 + 1.4}]]
+    set x_ns [on_grid [expr {$x_ms - 2.5}]]
+    set x_pa [on_grid [expr {$x_mpa + 8.0}]]
+    set x_b_line $ms_drain_x
+    set x_gate_cg [on_grid [expr {$x_mcg + 1.0}]]
+    set x_sa [on_grid [expr {$xr0 - 0.6}]]
+
+    # follower M1: drain a up, sources to the p-well tap ring (in)
+    set y_drain_m1 [on_grid [expr {$y_m1 + 2.5}]]
+    set y_source_m1 [on_grid [expr {$y_m1 - 2.5}]]
+    gate_strap M1 top
+    sd_strap M1 odd $y_drain_m1
+    sd_strap M1 even $y_source_m1
+    paint_wire m2 [sd_x M1 3] $y_drain_m1 $x_a_line $y_drain_m1
+    paint_wire m2 [sd_x M1 4] $y_source_m1 $iso_tap_right $y_source_m1
+    drop_via $iso_tap_right $y_source_m1 m1 m2
+
+    # cascode MC2: drain in, sources d2
+    set y_in_mc2 [on_grid [expr {$y_m1 + 3.5}]]
+    set y_d2_mc2 [on_grid [expr {$y_m1 - 2.5}]]
+    gate_strap MC2 top
+    sd_strap MC2 odd $y_in_mc2
+    sd_strap MC2 even $y_d2_mc2
+    paint_wire m2 $iso_tap_right $y_in_mc2 $x_mc2 $y_in_mc2
+    drop_via $iso_tap_right $y_in_mc2 m1 m2
+    paint_wire m2 [sd_x MC2 2] $y_d2_mc2 $x_d2 $y_d2_mc2
+    drop_via $x_d2 $y_d2_mc2 m2 m3
+    drop_via $x_d2 $level(1,d2) m2 m3
+    drop_via $x_d2 $level(2,d2) m2 m3
+    paint_wire m3 $x_d2 $y_d2_mc2 $x_d2 $level(2,d2)
+
+    # sink MS: source down to the string, drain on b
+    set y_ms_gate [gate_strap MS top]
+    set y_ss [on_grid [expr {[lindex [res_end RS$rs_units bottom] 1] - 0.6}]]
+    lassign [res_end RS$rs_units bottom] x y
+    drop_via $x $y_ss m1 m2
+    paint_wire m2 $x $y_ss [sd_x MS 0] $y_ss
+    drop_via [sd_x MS 0] $y_ms m1 m2
+    paint_wire m2 [sd_x MS 0] $y_ss [sd_x MS 0] $y_ms
+
+    # PMOS band: MPA sources sa, drains a; MCG sources a, drain b
+    set y_sa [on_grid [expr {$y_p - 2.0}]]
+    set y_a [on_grid [expr {$y_p + 2.0}]]
+    set y_pa [gate_strap MPA top]
+    set y_cg [gate_strap MCG top]
+    sd_strap MPA even $y_sa
+    sd_strap MPA odd $y_a
+    sd_strap MCG even $y_a
+    paint_wire m2 [sd_x MPA 5] $y_a [sd_x MCG 0] $y_a
+    drop_via $x_a_line $y_a m2 m3
+    drop_via $x_a_line $y_drain_m1 m2 m3
+    paint_wire m3 $x_a_line $y_drain_m1 $x_a_line $y_a
+
+    lassign [res_end RA top] x y
+    drop_via $x $y m1 m2
+    paint_wire m2 $x $y $x_sa $y
+    drop_via $x_sa $y m2 m3
+    paint_wire m3 $x_sa $y $x_sa $y_sa
+    drop_via $x_sa $y_sa m2 m3
+    paint_wire m2 $x_sa $y_sa [sd_x MPA 0] $y_sa
+
+    # b: MCG drain, MS drain and the mirror gates
+    drop_via $x_b_line $y_p m1 m3
+    drop_via $x_b_line $y_ms m1 m3
+    drop_via $x_b_line $y_mid m2 m3
+    paint_wire m3 $x_b_line $y_ms $x_b_line $y_mid
+    paint_wire m2 $x_b $y_mid $x_b_line $y_mid
+    drop_via $x_b $y_mid m1 m2
+
+    # MCG gate on vss through the row 1 vss bus
+    paint_wire m1 [sd_x MCG 2] $y_cg $x_gate_cg $y_cg
+    set y_cg [gate_via MCG top $x_gate_cg]
+    drop_via $x_gate_cg $level(1,vss) m2 m3
+    paint_wire m3 $x_gate_cg $y_cg $x_gate_cg $level(1,vss)
+
+    # ---- lines to the top edge ---------------------------------------------
+    drop_via $x_vdd $band_tap_top m1 m3
+    drop_via $x_in $iso_tap_top m1 m3
+    set y_vb [gate_via M1 top $x_vb]
+    set y_vcn [gate_via MC2 top $x_vcn]
+    set y_ns [gate_via MS top $x_ns]
+    set y_pa [gate_via MPA top $x_pa]
+    paint_wire m3 $x_in $iso_tap_top $x_in $edge
+    paint_wire m3 $x_vb $y_vb $x_vb $edge
+    paint_wire m3 $x_vcn $y_vcn $x_vcn $edge
+    paint_wire m3 $x_ns $y_ns $x_ns $edge
+    paint_wire m3 $x_pa $y_pa $x_pa $edge
+
+    # vdd line also takes RA's far end and the deep n-well tie
+    lassign [res_end RA bottom] x y
+    set y_ra_vdd [on_grid [expr {$y + 0.6}]]
+    drop_via $x $y_ra_vdd m1 m2
+    paint_wire m2 $x $y_ra_vdd $x_vdd $y_ra_vdd
+    drop_via $x_vdd $y_ra_vdd m2 m3
+    paint_wire m3 $x_vdd $y_ra_vdd $x_vdd $edge
+
+    # The deep n-well and its ring reach vdd through this one segment, so
+    # that the tie can move to another net.
+    set y_tie [on_grid $y_m1]
+    drop_via $iso_ntap_left $y_tie m1 m2
+    paint_wire m2 $iso_ntap_left $y_tie $x_vdd $y_tie
+    drop_via $x_vdd $y_tie m2 m3
+
+    # ---- ports -------------------------------------------------------------
+    set index 1
+    foreach name {in cp vb pa ns vcn vdd} x [list $x_in $x_cp $x_vb $x_pa $x_ns $x_vcn $x_vdd] {
+        put_port $name m3 $x $edge $index
+        incr index
+    }
+    put_port vss m1 $ring_left $ring_top $index
+}
