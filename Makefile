@@ -22,7 +22,7 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT         := $(BUILD)/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png clean
+.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings clean
 
 all: netlist
 
@@ -91,6 +91,15 @@ buffer-bench: netlist
 	  tail -n +2 benches/buffer_block.spice; } > $(BUILD)/buffer_bench/run.spice
 	cd $(BUILD)/buffer_bench && ngspice -b run.spice > run.log 2>&1
 	@grep -E '^[a-z_]+ = ' $(BUILD)/buffer_bench/run.log
+
+# the shortest bench of each block at the corner crossings, outside CI
+CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+
+crossings: netlist
+	@mkdir -p $(BUILD)
+	signoff sim crossings/crossings.toml bufgain core sat trim stab \
+	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.txt; \
+	  status=$$?; cat $(BUILD)/crossings.txt; exit $$status
 
 # main job: the whole circuit in the time domain at typical
 typical: netlist
