@@ -4,7 +4,8 @@
 * Included inside .control of a whole-circuit deck whose photodiode source is
 * ipd (dc {ipd}, ac 1) and whose trim pins follow the parameter code. Leaves
 * the best code set, the circuit reset to the run's own temperature, and the
-* code in the variable code_best.
+* code in the variable code_best. Prints the code and its distance from the
+* nearer end of the range.
 
 * ---- every code at 27 C, 4 uA -----------------------------------------------
 let search_atten = vector(32)
@@ -32,6 +33,11 @@ while search_index < 32
 end
 set code_best = "$&search_best"
 echo code = $code_best
+let search_margin = search_best
+if search_margin > 31 - search_margin
+  let search_margin = 31 - search_margin
+end
+echo code_margin = $&search_margin
 let search_best_atten = search_atten[search_best]
 echo search_atten_db = $&search_best_atten
 

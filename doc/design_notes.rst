@@ -37,9 +37,10 @@ one finger of it.
 vb reached 1.49 V at ss, 1.62 V, -20 C, which left its PMOS source in triode;
 the inputs then followed the supply and rejection fell to -7 dB at 1 MHz. The
 body effect of the follower (source at 0.69 V) was the cause. The follower and
-its replica now sit in an isolated p-well with the body on the source, the
-follower is wider (W = 40 um, L = 0.5 um), and the vb source is cascoded on
-the flip's line: vb is 1.33 V there.
+its replica now sit in an isolated p-well with the body on the source, and
+the follower is wider (W = 40 um, L = 0.5 um). The vb source was first
+cascoded on the flip's line, but that cascode sat 30 mV into triode at
+ss_cold (note 2.10); vb's source is now one long device, MP4.
 
 2.4 Input noise over 1 nA at ff, 85 C
 -------------------------------------
@@ -73,12 +74,35 @@ holds.
 2.7 p minus n lag over the design budget
 ----------------------------------------
 
-The p path lags the n path by 0.2-1.0 deg at 0 and 4 uA and by up to 2.5 deg
-at 8 uA (core bench, all corners), a variation of 1.4-1.8 deg against a budget
-of 0.6 deg. At 8 uA the p shunt runs at
-4 uA, so its loop gain at 127.3 kHz drops, and the larger, degenerated flip
-of note 2.4 has a lower pole. The attenuation rows hold (36-40 dB worst over
-0, 4 and 8 uA, trimmed), so this is kept open as a design item.
+The p path lags the n path by 0.9 deg at 0 uA, 1.2-1.3 deg at 4 uA and
+2.8-2.9 deg at 8 uA at every corner (core bench, schematic, after the rework
+of notes 2.9 to 2.12), a variation of about 2 deg against a budget of
+0.6 deg. At 8 uA the p shunt runs at 4 uA, so its loop gain at 127.3 kHz
+drops, and the wide flip has a lower pole than the n path. The effect on the
+trimmed attenuation with the 27 C code is given below (trim bench,
+schematic); the worst current is 8 uA at tt and ss_cold and 0 uA at ff_hot,
+and every figure is above the 30 dB of the specification, so the item is kept
+open with these figures rather than closed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 uA
+     - 4 uA
+     - 8 uA
+   * - tt
+     - 49.1 dB
+     - 62.1 dB
+     - 38.9 dB
+   * - ss_cold (-20 C)
+     - 60.2 dB
+     - 49.9 dB
+     - 36.2 dB
+   * - ff_hot (85 C)
+     - 37.4 dB
+     - 38.7 dB
+     - 57.2 dB
 
 2.8 Supply rejection missed (open)
 ----------------------------------
@@ -108,8 +132,163 @@ Attempts so far, each simulated at tt, ss_cold and ff_hot with the psrr bench:
    n-well: 8 uA improved from 32 dB to 36 dB at tt, but 0 uA fell from 33 dB
    to 31 dB; not kept.
 
-The next step is to make the follower current source independent of the
-supply at 1 MHz and to match the flip's delay in the n path.
+4. The bias rework of notes 2.9 to 2.12 together: replica lines, the
+   replica loop of the follower source line pa closed through a follower,
+   500 kOhm low-pass filters on pa (toward vdd) and vb (toward vss), the
+   flip's degeneration cut from 60 mV to 25 mV, and the well junctions of
+   the input followers in the top-level netlist. Met at every corner: 35.7 dB
+   at ss_cold (0 uA, 1 MHz), 38.1 dB at tt and 39.4 dB at ff_hot (psrr bench,
+   schematic). At ss_cold and 8 uA the worst point moved to 10-16 kHz
+   (36.0 dB), where vb follows MP4's output conductance below the filter's
+   corner; MP4 is long for that reason.
+
+The supply path split of attempt 4, at 1 MHz, with the supply terminals of
+the core in five groups (each group driven alone; whole is all together;
+schematic, scratch copy of the netlist), is given below in dB of vout per
+volt of ripple. The groups are: the follower sources MPA with the pa line,
+the fold devices MCG (their n-wells), the pb line with the PMOS sources of ns,
+vb, vcn and nbb, the flip with the vcp line, and the buffer with pbb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss_cold 0 uA
+     - ss_cold 8 uA
+     - tt 0 uA
+     - tt 8 uA
+     - ff_hot 0 uA
+     - ff_hot 8 uA
+   * - follower source and pa
+     - -45.6
+     - -38.4
+     - -49.6
+     - -43.5
+     - -50.7
+     - -45.9
+   * - fold wells
+     - -42.0
+     - -46.7
+     - -43.1
+     - -45.2
+     - -43.6
+     - -45.0
+   * - pb line and PMOS sources
+     - -49.8
+     - -53.2
+     - -54.7
+     - -54.7
+     - -55.3
+     - -51.3
+   * - flip and vcp
+     - -36.1
+     - -44.0
+     - -40.9
+     - -45.8
+     - -42.0
+     - -48.0
+   * - buffer and pbb
+     - -45.8
+     - -37.9
+     - -42.0
+     - -44.2
+     - -43.0
+     - -45.4
+   * - whole supply
+     - -35.7
+     - -41.1
+     - -38.1
+     - -44.9
+     - -39.3
+     - -46.5
+
+The flip path at ss_cold and 0 uA is still the largest term: the p copy's
+cascode MCP keeps only 0.12 V of V_DS under the flip's input node there, so
+the copy node follows fi a little and its capacitance draws supply current
+through the flip (note 2.12).
+
+2.9 Shunt and copy at the edge of saturation
+--------------------------------------------
+
+vcn came from a diode on a resistor, so the V_DS of the shunt M2 and the copy
+M3 stayed near 0.15 V at every corner while their V_DSAT went from 0.13 V at
+ss_cold to 0.19 V at ff_hot: -40 mV of margin at ff_hot, which spread the
+untrimmed centre under mismatch. M2 and M3 are now W = 96 um, L = 6 um
+(W/L 16 instead of 4), which brings V_DSAT to 0.07-0.11 V, and vcn comes from
+a replica of M2 and R2 at the same current density with 0.25 V of resistor
+drop above it (RDN), so V_DS follows the replica's V_GS. The least margin of
+the devices of bias, fvf_in and zout is now 57 mV at ff_hot (row
+``sat_margin``, schematic). The larger W/L also lowered the noise, from
+0.92 nA to 0.82 nA at ff_hot, before note 2.12 spent some of it.
+
+2.10 Bias sources without margin
+--------------------------------
+
+The vb source MP4 sat at -9 mV of margin at ff_hot and its cascode MP4C at
+-30 mV at ss_cold, because 0.29 V is all that is left above vb at ss, -20 C,
+1.62 V; the flip MF1 and MF2 had 18 mV at ff_hot. The cascode is gone and
+MP4 is one long device (W = 32 um, L = 4 um). vcp now comes from a replica of
+the flip (MP6 with RP6) less 0.17 V of resistor drop (RDP), so the flip's V_SD
+follows its own V_SG. The PMOS mirrors on pb are four times wider for a low
+V_DSAT, and the NMOS mirrors on iref are L = 8 um for output resistance at
+low V_DS.
+
+2.11 Follower source line pa moved with the supply
+---------------------------------------------------
+
+pa followed vdd to only 95 % even at 1 kHz (ss_cold): its NMOS sink sat at
+0.2 V of V_DS, where its current changed by 20 % per volt, and the diode
+replica with its 47 kOhm of degeneration has only 16 uS, so the sink's output
+conductance set pa. A longer sink made it worse. The replica's diode loop is
+now closed through a follower, MNF: the sink MN2 sits at qa, one V_GS above
+pa, and the follower drives pa. That brought the error to 1.2 % at DC. A
+500 kOhm filter toward vdd (RFA with CPA, 100 kHz) then holds pa on vdd at
+1 MHz, where the loop no longer does. The same filter toward vss on vb (RFB
+with CVB, 30 kHz) removes vb's ripple at 1 MHz.
+
+2.12 Copy cascode under the flip's input at ss, -20 C
+-----------------------------------------------------
+
+With the lines quiet, the flip path still gave -31.6 dB at ss_cold, 0 uA, and
+it rose with frequency. The flip's input node fi follows vdd, and the p
+copy's cascode MCP under it had only 0.11 V of V_DS, so the copy node cp
+followed fi and its 60-80 fF (the wider M3) drew supply current through the
+flip into z. Longer cascodes made it worse, because their higher V_GS took
+more of that headroom. The flip's degeneration is now 25 mV instead of 60 mV
+(RF 1.41 um by 5.92 um) and the flip is W = 200 um, which lifts fi by 40 mV
+at ss_cold; the flip path fell to -36 dB. The cost is noise: 0.90 nA at
+ff_hot against 0.82 nA (noise bench, schematic).
+
+2.13 Photodiode floor under mismatch
+------------------------------------
+
+iin at 8 uA and the top codes fell to 0.111 V at ff_hot, with sigma 5 mV over
+mismatch. RX now drops 60 mV instead of 20 mV, so the inputs sit about
+40 mV higher (0.64-0.75 V over the corners) and iin's floor is 0.131 V at
+ff_hot (trim bench, schematic); the row ``iin_floor_mismatch`` holds the mean
+less three sigma of 30 samples at ff_hot to 0.1 V. This raised vb's
+impedance, and with it a rejection dip of 32 dB near 15 kHz at ss_cold, 8 uA,
+from MP4's output conductance; MP4 went from L = 2 um to L = 4 um, which
+gives 36.0 dB there.
+
+2.14 Well junctions of the input followers
+------------------------------------------
+
+Each input follower sits in an isolated p-well on its input pin, inside a
+deep n-well on vdd. Magic extracts no device for that junction, so it is
+placed in spice/ammnotch.spice as the kit's pw2dn diode, sized from the drawn
+well (about 35 fF each at 1.1 V of reverse bias). Tied straight to the input
+nets, the diode left ngspice 45 with an operating point that lost 8-10 uA at
+each input (M1 carried 12.8 uA into n while the shunt took 2.5 uA and the
+diode reported 1 pA); the searched code went to 31 and the power-up transient
+settled 55 mV off at tt. With the diode on its own well net, joined to the
+input by a 0 V source, the operating point balances to 1 nA and the results
+match the circuit with a 35 fF capacitor in its place. The junction costs
+0.25 dB of supply rejection or less (psrr bench, schematic, with and
+without it). The replica MN4 in bias has its own
+isolated p-well (48.8 um2), whose deep n-well is tied to its own gate and
+drain vb_r; that junction of about 31 fF sits across a diode-connected device
+that the 11 pF of CVB already holds, and is left out of the netlist.
 
 3. Output buffer
 ================
@@ -179,7 +358,10 @@ met (0.92 nA worst), so the pair was left at its size.
 
 With the switch source at 0.7 V the body effect lifts V_T to 0.88 V at ss,
 -20 C, so a 4 um switch had 2.6 kOhm and collapsed the trim range. The
-switches are 80 um wide: 110 Ohm at 0.7 V.
+switches were then made 80 um wide. A lone device with its source at 0.7 V
+gave 110 Ohm, but p and n of the first core sat at 0.71 V at ss_cold in the
+whole circuit, where the switch had 20 mV of overdrive and 128 Ohm (168 Ohm
+at 1.60 V, 21 Ohm at tt). Note 4.3 replaces this switch.
 
 4.2 Gate-line coupling
 ----------------------
@@ -188,7 +370,96 @@ Without filter or dummies the switch gates coupled -14.7 dB of supply ripple
 into z (tt, code 0); dummies alone reached -29.8 dB, because part of the
 n-side injection returns to p through m, C2 and C1. The trim drivers now run
 from a 2 MOhm, 10 pF filter (8 kHz) as well, which gives -48.6 dB worst in the
-network's own bench.
+network's own bench. With the switches of note 4.3 the psrr bench reads
+35.7 dB, 38.0 dB and 39.3 dB at ss_cold, tt and ff_hot, within 0.1 dB of the
+80 um switches.
+
+4.3 Unequal trim steps at ss, -20 C
+-----------------------------------
+
+With every switch 80 um wide, R_on was a fixed resistance rather than a share
+of its segment, so a carry that swaps one long segment for several short ones
+changed R1 by more than one step, worst at the 15 to 16 carry. Bench
+``trim_step`` read 0.32 LSB of step error at ss_cold, against 0.02 LSB at tt.
+The cause was the 20 mV of overdrive of note 4.1.
+
+Each switch is now built from unit NMOS of 12 um in parallel, one unit across
+the 16 kOhm segment and 16 across the 1 kOhm one. Each group sits in an
+isolated p-well tied to the segment's end toward x (or m), with its deep
+n-well on the same net, so the well adds no supply path into the string. With
+the body on the source, V_T at ss, -20 C is 0.78 V instead of 0.89 V, which
+leaves 0.11 V of overdrive with p and n at 0.74 V, where the core with replica
+bias lines holds them at ss_cold. The table gives the results (schematic,
+``signoff sim`` of benches ``notch_block`` and ``trim_step``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R_on share of each R1 segment
+     - Spread of the share over the bits
+     - Step error, network alone
+     - Step error, whole circuit
+   * - tt
+     - 0.98 %
+     - 0.002 %
+     - 0.058 LSB
+     - 0.066 LSB
+   * - ss_cold
+     - 2.28 %
+     - 0.039 %
+     - 0.042 LSB
+     - 0.065 LSB
+   * - ff_hot
+     - 0.88 %
+     - 0.002 %
+     - 0.063 LSB
+     - 0.067 LSB
+
+The share is the worst over p and n at 0.61 V and 0.75 V. At ss_cold with the
+supply at 1.60 V the whole circuit gives 0.082 LSB, and the network a share of
+2.7 % and 0.072 LSB.
+
+4.4 Switch capacitance in the step
+----------------------------------
+
+Once the shares were equal, a step error of a few hundredths of an LSB was
+left at carries, and it grew with the unit width: 0.04, 0.06 and 0.15 LSB for
+units of 3, 12 and 48 um (network alone, ss_cold, p and n at 0.71 V). The
+capacitance of a switch group and its deep n-well sits at a node whose place
+along the string moves as bits switch. Narrower units reduce that term but
+raise the share and its dependence on the drop that the photocurrent puts
+along R1 (6 um units gave 0.13 LSB at 8 uA in the whole circuit with the
+first core). The 12 um unit balances the two.
+
+4.5 Trim range nearly used up
+-----------------------------
+
+With the first core, the 27 C search at 4 uA picked code 1 at ss_cold, code 0
+in one mismatch sample, and 26-28 at ff_hot. The slow corner needed k of
+about 0.79 and the fast one about 1.31, so k = 0.76 + 0.02 code sat about one
+code low. A law of k = 0.74 + 0.02 code would have centred that core at 2.1
+and 28.7.
+
+The core with replica bias lines moves the centre up by 0.6 code at ss_cold,
+1.0 at tt and 1.5 at ff_hot, which centres the original law. With it the
+search centres at code 1.68 at ss_cold, 12.85 at tt and 29.19 at ff_hot,
+which leaves 1.68 codes at the low end and 1.81 at the high end, so the law
+and the nominal code 12 are kept. Over 30 mismatch samples the centre moves
+by about 0.1 code and the search picks code 2 at ss_cold and 29 at ff_hot in
+every sample (row ``trim_code_margin``). Moving p and n from 0.58 V to 0.74 V
+shifts the centre by 0.2 code, while each degree of added p-path lag moves it
+up by about 0.9 code at every corner, which the high end must absorb.
+
+4.6 Network bench at one input level
+------------------------------------
+
+Bench ``notch_block`` held p and n at 0.65 V, where the 80 um switch gave
+60 Ohm, while the inputs of the first core sat at 0.61 V at ff_hot and 0.71 V
+at ss_cold, and those of the core with replica bias lines sit at 0.64 V and
+0.74 V. The bench now holds p and n at 0.61 V and 0.75 V, equal and 0.14 V
+apart, and prints the worst step error and the switch share of each R1
+segment.
 
 5. Benches and tools
 ====================

@@ -7,8 +7,10 @@ ammnotch design review result
 
 The plan was reviewed before any circuit existed, by reading, against the
 ammnotch specification. Each fault was worked through a concrete failing case.
-A second reading of the corrected plan added four cases (R2-1 to R2-4). The
-table below gives each case, its severity, what was done, and the test or run
+A second reading of the corrected plan added four cases (R2-1 to R2-4), and a
+review of the first circuit, as netlists and operating points at every corner
+with a mismatch run and a supply path split, added eight (R3-1 to R3-8). The
+tables below give each case, its severity, what was done, and the test or run
 that covers it. Figures quoted elsewhere name their run.
 
 2. Results
@@ -140,3 +142,74 @@ The second table lists the cases of the second reading.
      - The stab bench sweeps z from 0.45 V to 1.1 V in 25 mV steps and
        takes the worst margin.
      - Row ``stability_buffer``.
+
+The third table lists the cases of the review of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R3-1
+     - vcn did not track V_DSAT of the shunt and copy: M2 and M3 at -40 mV
+       of margin at ff_hot, 0 uA.
+     - high
+     - M2 and M3 at W/L 16; vcn from a replica of M2 and R2 plus 0.25 V
+       (design notes, note 2.9).
+     - Row ``sat_margin`` (bench sat, every corner, 0 and 8 uA); ``make
+       crossings``.
+   * - R3-2
+     - vcp left the vb source, its cascode and the flip without margin; vb
+       carried 3.3 % of the supply ripple at ss_cold.
+     - high
+     - vcp from a replica of the flip less 0.17 V; MP4 one long device
+       without the cascode; vb filtered at 30 kHz (notes 2.10, 2.11).
+     - Rows ``sat_margin`` and ``psrr``.
+   * - R3-3
+     - Trim switches near cut-off at ss, -20 C: the 15 to 16 step was about
+       1.38 steps.
+     - medium
+     - Switches built from units in proportion to their segments, each group
+       in an isolated p-well on its segment's end (notes 4.3, 4.4).
+     - Rows ``trim_step_error`` (bench trim_step, whole circuit, every
+       corner) and ``trim_step_error_levels`` (bench notch_block).
+   * - R3-4
+     - iin fell to 0.0976 V in one of 16 mismatch samples at ff_hot.
+     - medium
+     - Input level raised by 40 mV (RX, note 2.13).
+     - Row ``iin_floor_mismatch`` (mean less three sigma, 30 samples,
+       ff_hot); row ``iin_floor``.
+   * - R3-5
+     - The 27 C search picked code 1 at ss_cold and code 0 in one mismatch
+       sample.
+     - medium
+     - Trim law centred between the extreme corners (section 4 of the design
+       notes).
+     - Row ``trim_code_margin`` (30 samples at ss_cold and ff_hot); bench trim
+       prints the code.
+   * - R3-6
+     - flip_headroom passed while the devices under the flip's input kept
+       40-47 mV.
+     - medium
+     - flip_headroom replaced by a row on every device of bias, fvf_in and
+       zout that must be saturated, on the netlist that is simulated.
+     - Row ``sat_margin`` (tools/sat_margin.py, tests/test_sat_margin.py).
+   * - R3-7
+     - Supply ripple reached vout through four paths of similar size:
+       24.4 dB at ss_cold, 8 uA.
+     - high
+     - Attempt 4 of note 2.8: replica lines, the pa replica loop closed
+       through a follower, pa and vb filtered, lighter flip degeneration.
+       No block added.
+     - Row ``psrr`` (every corner, 0 and 8 uA); the path split of note 2.8.
+   * - R3-8
+     - The followers' p-well to deep n-well junction was in no netlist.
+     - high
+     - pw2dn diodes sized from the drawn wells in spice/ammnotch.spice, deep
+       n-well on vdd (note 2.14); the replica's well junction is left out
+       with its reason.
+     - Row ``psrr`` and every whole-circuit bench, which include the diodes.

@@ -39,13 +39,20 @@ METAL3_SPACING_UM = 1.34
 
 # ---- design -------------------------------------------------------------------------------
 UNIT_OHM = 2000.0
-FIXED_UNITS = 19
+# (units in series, copies in parallel)
+FIXED_SEGMENTS = [(19, 1)]
 # bit: (units in series, copies in parallel), from the far end towards the virtual ground
 SEGMENTS = [(4, (8, 1)), (3, (4, 1)), (2, (2, 1)), (1, (1, 1)), (0, (1, 2))]
 SOURCE_SEGMENTS = [(1, 1), (1, 1), (1, 2)]
 RZ_UNITS = 25
+NOMINAL_CODE = 12
 
-SWITCH = dict(w=80.0, l=0.15, nf=8)
+# One unit switch bridges the largest segment; a segment of 1/N of its value gets N units.
+SWITCH_UNIT = dict(w=12.0, l=0.15, nf=2)
+
+# isolated p-well of one switch group: finger pitch, then tap ring and n-well ring on each side
+FINGER_PITCH_UM = 0.75
+WELL_MARGIN_UM = 3.0
 
 
 def positive_int(text):
@@ -140,16 +147,42 @@ class Units:
         return [name, top, bottom, "sky130_fd_pr__cap_mim_m3_1", f"w={side}", f"l={side}"]
 
 
-def switch(name, drain, gate, source):
-    width, length, fingers = SWITCH["w"], SWITCH["l"], SWITCH["nf"]
+def switch(name, drain, gate, source, body):
+    width, length, fingers = SWITCH_UNIT["w"], SWITCH_UNIT["l"], SWITCH_UNIT["nf"]
     finger = width / fingers
     drains = (fingers + 1) // 2
     sources = (fingers + 2) // 2
-    return [name, drain, gate, source, "vss", "sky130_fd_pr__nfet_01v8",
+    return [name, drain, gate, source, body, "sky130_fd_pr__nfet_01v8",
             f"l={number(length)}", f"w={number(width)}", f"nf={fingers}",
             f"ad={number(drains * finger * 0.29)}", f"as={number(sources * finger * 0.29)}",
             f"pd={number(2 * drains * (finger + 0.29))}", f"ps={number(2 * sources * (finger + 0.29))}",
             f"nrd={number(0.29 / width)}", f"nrs={number(0.29 / width)}", "sa=0", "sb=0", "sd=0"]
+
+
+def segment_ohm(shape):
+    series, parallel = shape
+    return series * UNIT_OHM / parallel
+
+
+def switch_units(shape):
+    """Unit switches across one segment, so that R_on keeps one share of every segment."""
+    largest = max(segment_ohm(other) for _, other in SEGMENTS)
+    units = largest / segment_ohm(shape)
+    assert units == int(units), "segments must be binary"
+    return int(units)
+
+
+def well(units):
+    """Deep n-well (area in um2, perimeter in um) around a row of unit switches."""
+    length = units * SWITCH_UNIT["nf"] * FINGER_PITCH_UM + 2 * WELL_MARGIN_UM
+    height = SWITCH_UNIT["w"] / SWITCH_UNIT["nf"] + 2 * WELL_MARGIN_UM
+    return length * height, 2 * (length + height)
+
+
+def well_diode(name, node, units):
+    area, perimeter = well(units)
+    return [name, "vss", node, "sky130_fd_pr__model__parasitic__diode_ps2dn",
+            f"area={number(area, 4)}", f"perim={number(perimeter, 4)}"]
 
 
 def load(name, node, value_ff):
@@ -177,8 +210,12 @@ def banner(filename, description):
     return [rule, f"* {filename:<16}{description}", rule]
 
 
-def chain(units, prefix, name, start, end, segments, jumpers):
-    """Units in series and parallel from start to end; returns the segment boundary nodes."""
+def chain(units, prefix, name, start, end, segments, jumpers, names=()):
+    """Units in series and parallel from start to end; returns the segment boundary nodes.
+
+    names, where given, replace the numbered names of the boundaries after each segment.
+    """
+    names = dict(enumerate(names))
     rows = []
     node = start
     boundaries = [start]
@@ -192,6 +229,8 @@ def chain(units, prefix, name, start, end, segments, jumpers):
             else:
                 count += 1
                 following = f"{prefix}_{count:02d}"
+                if step == series - 1 and names.get(index):
+                    following = names[index]
                 jumpers.append(following)
             for _ in range(parallel):
                 rows.append(units.resistor(f"{name}_{len(rows) + 1:02d}", node, following))
@@ -200,15 +239,19 @@ def chain(units, prefix, name, start, end, segments, jumpers):
     return rows, boundaries
 
 
+def fixed_ohm():
+    return sum(segment_ohm(shape) for shape in FIXED_SEGMENTS)
+
+
 def string_segments():
-    return [(FIXED_UNITS, 1)] + [shape for _, shape in SEGMENTS]
+    return FIXED_SEGMENTS + [shape for _, shape in SEGMENTS]
 
 
 def ratio_sigma(units, code):
     """3-sigma of (b+c-a-d)/4 from unit mismatch at one code."""
     shares = []
-    r1 = FIXED_UNITS * UNIT_OHM
-    pieces = [(FIXED_UNITS, 1, FIXED_UNITS * UNIT_OHM)]
+    pieces = [(series, parallel, segment_ohm((series, parallel))) for series, parallel in FIXED_SEGMENTS]
+    r1 = sum(value for _, _, value in pieces)
     for bit, (series, parallel) in SEGMENTS:
         if code >> bit & 1:
             value = series * UNIT_OHM / parallel
@@ -232,15 +275,23 @@ def notch_rc(units):
         f"* The wide unit keeps the head at {units.head_ohm:.0f} Ohm and the body at "
         f"{units.res_w * units.res_l:.0f} um2, so one unit varies",
         f"* by {100 * units.res_sigma:.2f} % (1 sigma) and (b+c-a-d)/4 of the ratios by "
-        f"{100 * ratio_sigma(units, 12):.3f} % (3 sigma) at code 12 and",
+        f"{100 * ratio_sigma(units, NOMINAL_CODE):.3f} % (3 sigma) at code {NOMINAL_CODE} and",
         f"* {100 * ratio_sigma(units, 0):.3f} % at code 0, against a budget of 0.3 %. "
         "The 1 kOhm LSB is two units in parallel.",
         f"* Unit MIM {number(units.cap_side)} um square, {units.cap_ff / 1000:.3f} pF, "
         f"{100 * units.cap_sigma:.3f} % (1 sigma).",
         "*",
-        "* A switch shorts its segment while its gate is high. With the source at 0.7 V the body",
-        "* effect lifts V_T to 0.88 V at ss and -20 C, so the switches are 80 um wide to hold R_on",
-        "* near 110 Ohm there (60 Ohm at 0.65 V).",
+        f"* R1 is {fixed_ohm() / 1000:g} kOhm fixed plus binary segments of 1-16 kOhm, "
+        f"so code {NOMINAL_CODE} gives 50 kOhm.",
+        "*",
+        "* A switch shorts its segment while its gate is high. It is made of unit NMOS in parallel,",
+        f"* w = {number(SWITCH_UNIT['w'])} um each, one across the 16 kOhm segment and 16 across the "
+        "1 kOhm one, so R_on",
+        "* is one share of every segment at any corner and level, and the steps stay equal.",
+        "* Each group sits in an isolated p-well tied to its x or m end. With the body at vss, p",
+        "* and n at 0.74 V would lift V_T from 0.78 V to 0.89 V at ss and -20 C and leave no",
+        "* overdrive. The deep n-well is tied to the same net to keep supply ripple out of the",
+        "* string.",
         "*",
         "* Loads to vss are estimated from the magic extraction table (nominal, to substrate).",
     ]
@@ -270,22 +321,36 @@ def notch_rc(units):
 
     strings = [("R1", "r1", "x", "p", "XSW1"), ("R2 copy a", "r2a", "m", "n", "XSW2A"),
                ("R2 copy b", "r2b", "m", "n", "XSW2B")]
+    wells = []
     for title, prefix, start, end, switch_name in strings:
         lines += ruled(f"{title}, {start} to {end}, segments toward {end}")
         name = "XR" + prefix[1:].upper()
-        rows, boundaries = chain(units, prefix, name, start, end, string_segments(), jumpers)
+        names = [None] * (len(FIXED_SEGMENTS) - 1) + [f"{prefix}_s{bit}" for bit, _ in SEGMENTS]
+        rows, boundaries = chain(units, prefix, name, start, end, string_segments(), jumpers, names)
         lines += table(rows)
-        lines += [""]
-        rows = []
-        for index, (bit, _) in enumerate(SEGMENTS):
-            near, far = boundaries[index + 1], boundaries[index + 2]
-            rows.append(switch(f"{switch_name}_{bit}", near, f"g{bit}", far))
+        fixed = len(FIXED_SEGMENTS)
+        for index, (bit, shape) in enumerate(SEGMENTS):
+            near, far = boundaries[fixed + index], boundaries[fixed + index + 1]
+            count = switch_units(shape)
+            lines += ["", f"* bit {bit}, {segment_ohm(shape) / 1000:g} kOhm"]
+            lines += table([switch(f"{switch_name}_{bit}_{unit + 1:02d}", far, f"g{bit}", near, near)
+                            for unit in range(count)])
+            wells.append(well_diode(f"XDW{switch_name[3:]}_{bit}", near, count))
             taps += [node for node in (near, far) if node != end]
-        lines += table(rows)
 
-    lines += ruled("balancing dummies, channel at p")
+    lines += ruled("balancing dummies, channel and well at p")
     lines += ["* R2 has two switches a bit and R1 one, so one more gate a bit couples into p."]
-    lines += table([switch(f"XDUM_{bit}", "p", f"g{bit}", "p") for bit, _ in SEGMENTS])
+    rows = []
+    for bit, shape in SEGMENTS:
+        rows += [switch(f"XDUM_{bit}_{unit + 1:02d}", "p", f"g{bit}", "p", "p")
+                 for unit in range(switch_units(shape))]
+    lines += table(rows)
+    wells.append(well_diode("XDWDUM", "p", sum(switch_units(shape) for _, shape in SEGMENTS)))
+
+    lines += ruled("switch wells, deep n-well to substrate")
+    lines += ["* Each deep n-well is tied to its own p-well, so the p-well junction carries no bias and",
+              "* only the deep n-well's junction to the substrate is left."]
+    lines += table(wells)
 
     lines += ruled("C1, bottom plates at p")
     rows = []

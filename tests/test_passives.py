@@ -16,6 +16,8 @@ OUTPUTS = ("notch_rc.spice", "rz.spice")
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 SWITCH = "sky130_fd_pr__nfet_01v8"
+WELL = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+STRINGS = (("r1", "x"), ("r2a", "m"), ("r2b", "m"))
 
 
 def run(*args):
@@ -133,6 +135,11 @@ def test_trim_law(code):
     assert r1 == 2 * r2
 
 
+def test_nominal_code_gives_fifty_kilohm(script):
+    resistors, shorts = network(script.NOMINAL_CODE)
+    assert resistance(resistors, shorts, "x", "p") * 2000 == 50000
+
+
 def test_trim_law_sees_an_open_switch():
     resistors, shorts = network(12)
     swapped = [(a, b) for a, b in shorts if "r2b" not in a]
@@ -159,6 +166,58 @@ def test_one_unit_resistor_of_two_kilohm(script):
     width, length = (float(value) for value in sizes.pop())
     args = script.parse(["--res-width", str(width), "--res-length", str(length)])
     assert script.Units(args).res_ohm == pytest.approx(2000, rel=1e-3)
+
+
+# ---- switches --------------------------------------------------------------------------------
+
+def switches():
+    return [(name, nodes, params) for name, nodes, model, params
+            in devices(ROOT / "spice" / "notch_rc.spice", "notch_rc") if model == SWITCH]
+
+
+def string_of(node):
+    """The string that a node lies in, and that string's resistors alone."""
+    prefix, start = next((prefix, start) for prefix, start in STRINGS if node.startswith(prefix + "_"))
+    resistors, _ = network(0)
+    return start, [(a, b) for a, b in resistors if a.startswith(prefix + "_") or b.startswith(prefix + "_")]
+
+
+def test_switches_keep_one_share_of_their_segment():
+    groups = {}
+    for _, (drain, gate, source, _), _ in switches():
+        if drain != source:
+            groups.setdefault((drain, source, gate), 0)
+            groups[(drain, source, gate)] += 1
+    assert len(groups) == 15
+    shares = {count * resistance(string_of(source)[1], [], drain, source)
+              for (drain, source, _), count in groups.items()}
+    assert shares == {8}
+
+
+def test_one_switch_size_body_at_the_string_start_in_its_own_well():
+    diodes = {nodes[1]: nodes[0] for _, nodes, model, _ in devices(ROOT / "spice" / "notch_rc.spice", "notch_rc")
+              if model == WELL}
+    sizes = set()
+    for name, (drain, _, source, body), params in switches():
+        sizes.add((params["w"], params["l"], params["nf"]))
+        assert "m" not in params and "mult" not in params
+        assert body == source and diodes.get(body) == "vss", name
+        if drain != source:
+            start, resistors = string_of(source)
+            assert resistance(resistors, [], start, source) < resistance(resistors, [], start, drain), name
+        else:
+            assert drain == "p", name
+    assert len(sizes) == 1
+
+
+def test_dummies_match_each_bit_of_one_string():
+    count = {}
+    for _, (drain, gate, source, _), _ in switches():
+        key = "dummy" if drain == source else "string"
+        count.setdefault((key, gate), 0)
+        count[(key, gate)] += 1
+    for bit in range(5):
+        assert count[("string", f"g{bit}")] == 3 * count[("dummy", f"g{bit}")]
 
 
 # ---- capacitors ------------------------------------------------------------------------------
