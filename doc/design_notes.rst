@@ -369,8 +369,8 @@ at 1.60 V, 21 Ohm at tt). Note 4.3 replaces this switch.
 Without filter or dummies the switch gates coupled -14.7 dB of supply ripple
 into z (tt, code 0); dummies alone reached -29.8 dB, because part of the
 n-side injection returns to p through m, C2 and C1. The trim drivers now run
-from a 2 MOhm, 10 pF filter (8 kHz) as well, which gives -48.6 dB worst in the
-network's own bench. With the switches of note 4.3 the psrr bench reads
+from a 2 MOhm, 10 pF filter (8 kHz) as well, which gave -48.6 dB worst in a
+block bench of the first circuit that is no longer kept. With the switches of note 4.3 the psrr bench reads
 35.7 dB, 38.0 dB and 39.3 dB at ss_cold, tt and ff_hot, within 0.1 dB of the
 80 um switches.
 

@@ -65,7 +65,7 @@ C {lab_pin.sym} -660 180 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -660 150 0 1 {name=l31 lab=vss}
 T {gate capacitors in inversion, 4 x 2.5 pF} -1100 220 0 0 0.2 0.2 {}
 T {Inverters, gI = not trimI} 0 -300 0 0 0.3 0.3 {}
-T {Each output drives about 0.6 pF of switch gates. The code is static, so the inverters are sized for leakage.} 0 -270 0 0 0.2 0.2 {}
+T {Each output drives 0.1 pF (g4) to 1.4 pF (g0) of switch gates. The code is static, so the inverters are sized for leakage.} 0 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP0 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
