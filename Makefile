@@ -65,16 +65,18 @@ layout-png: $(LAYOUT)/core.gds
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-# the whole of CI: netlists, generated files, unit tests, sign-off
-check: netlist check-passives
+# the whole of CI: netlists, layout, generated files, unit tests, sign-off
+check: netlist layout check-passives
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/ammnotch.toml
 
 # ---- sign-off ------------------------------------------------------------------
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/core.toml
 	signoff run signoff/ammnotch.toml
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/ammnotch.toml $(BENCH) --corner $(CORNER)
 
 # datasheet curves from the last whole sign-off run
@@ -95,14 +97,14 @@ buffer-bench: netlist
 # the shortest bench of each block at the corner crossings, outside CI
 CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p $(BUILD)
 	signoff sim crossings/crossings.toml bufgain core sat trim stab \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.txt; \
 	  status=$$?; cat $(BUILD)/crossings.txt; exit $$status
 
 # main job: the whole circuit in the time domain at typical
-typical: netlist
+typical: netlist layout
 	signoff sim signoff/ammnotch.toml tran --corner tt
 
 clean:

@@ -350,6 +350,17 @@ against about 500 fF, and 44 dB of supply rejection at z = 0.45 V against
 area would cut it but add input capacitance. The whole-circuit noise row is
 met (0.92 nA worst), so the pair was left at its size.
 
+3.8 Buffer as drawn
+-------------------
+
+The dummy beside the PMOS sense device MP1A first shared ap's diffusion, which
+put its gate between ap and sp and cost 3 dB of the buffer's supply rejection
+at z = 0.45 V; it now sits on its own diffusion tied to sp. The mirror node dn
+is the most sensitive to wiring: about 12 fF of wire beside CDN's 25 fF costs
+about 1.8 dB of the buffer's own rejection at z = 0.45 V, tt (block bench,
+extracted against schematic), so CDN sits beside MNF and the vc route keeps
+off dn's channel.
+
 4. Passive network and trim drivers
 ===================================
 
@@ -480,3 +491,13 @@ segment.
   false 10 deg lag at ss_cold. The core bench now places 0 V sources in the
   input leads and refers each copy to the current that really enters the
   core.
+- Magic's device generator names each generated cell by a short hash of its
+  parameters, and two different devices can get the same name (a pfet of
+  W = 4 um, nf = 1 and one of W = 8 um, nf = 2); the second then draws over
+  the first. layout/bias.tcl writes a colliding device's length with one more
+  digit to get a new name. Running Magic's full DRC before ``gds write`` in
+  one session drops the rpm layer from res_high_po cells, which then extract
+  as generic poly, so the layout scripts write the GDS first.
+- ``make crossings`` runs the shortest bench of each block (bufgain, core,
+  sat, trim, stab) at the crossings of crossings/crossings.toml, outside CI;
+  its results are in section 6.

@@ -5,21 +5,21 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---- devices -----------------------------------------------------------------
-# M2 (shunt) and M3 (copy) are drawn as two halves each in a common-centroid
-# quad with dummies, so their rows give one half; RS is a string of equal units
-# and RD a dummy beside R3.
+# M2 (shunt) and M3 (copy) are drawn as two halves each, in one row in the
+# order M2 M3 M3 M2 between dummies, so their rows give one half; RS is a
+# string of equal units and RD a dummy beside R3.
 #       name   model               sizes
 set fvf_devices {
-    M2     nfet_01v8           {W 24     L 12     nf 2}
-    M3     nfet_01v8           {W 24     L 12     nf 2}
-    MD     nfet_01v8           {W 12     L 12     nf 1}
+    M2     nfet_01v8           {W 48     L 6      nf 2}
+    M3     nfet_01v8           {W 48     L 6      nf 2}
+    MD     nfet_01v8           {W 24     L 6      nf 1}
     M1     nfet_01v8           {W 40     L 0.5    nf 4}
     MPA    pfet_01v8           {W 48     L 3      nf 6}
     MCG    pfet_01v8           {W 20     L 0.5    nf 2}
-    MS     nfet_01v8           {W 2      L 8      nf 1}
+    MS     nfet_01v8           {W 8      L 8      nf 1}
     MC2    nfet_01v8           {W 20     L 0.5    nf 2}
     RA     res_high_po_1p41    {L 33.84}
-    RS     res_high_po_1p41    {L 37.27}
+    RS     res_high_po_1p41    {L 37.265}
     R2     res_high_po_1p41    {L 36.66}
     R3     res_high_po_1p41    {L 36.66}
     RD     res_high_po_1p41    {L 36.66}
@@ -30,8 +30,7 @@ set rs_units 14
 set margin      1.0
 set gap         0.5
 set res_pitch   1.89
-set channel     3.0
-set row_gap     1.5
+set channel     2.0
 
 foreach {name model sizes} $fvf_devices {
     set fvf_model($name) $model
@@ -47,7 +46,7 @@ proc fvf_place {name kind x y} {
 }
 
 proc fvf_in_draw {} {
-    global margin gap res_pitch channel row_gap rs_units
+    global margin gap res_pitch channel rs_units
     cell_begin fvf_in
 
     lassign [fvf_extent MD] dummy_w dummy_h
@@ -62,24 +61,27 @@ proc fvf_in_draw {} {
     lassign [fvf_extent MC2] mc2_w mc2_h
 
     # ---- floorplan -------------------------------------------------------
-    set x_d1 [expr {$margin + $dummy_w / 2.0}]
-    set x_a [expr {$x_d1 + $dummy_w / 2.0 + $gap + $unit_w / 2.0}]
-    set x_b [expr {$x_a + $unit_w + $gap}]
-    set x_d2 [expr {$x_b + $unit_w / 2.0 + $gap + $dummy_w / 2.0}]
-    set mirror_right [expr {$x_d2 + $dummy_w / 2.0}]
-    set xm [on_grid [expr {($x_a + $x_b) / 2.0}]]
-
+    # resistor bank bottom left, follower devices bottom right, mirror row
+    # across the top
+    set bank_left [expr {$margin + 0.5}]
+    set x_rs1 [expr {$bank_left + $res_w / 2.0}]
+    set x_r2 [on_grid [expr {$x_rs1 + $rs_units * $res_pitch}]]
+    set x_r3 [on_grid [expr {$x_r2 + $res_pitch}]]
+    set x_rd [on_grid [expr {$x_r3 + $res_pitch}]]
+    set x_ra [on_grid [expr {$x_rd + $res_pitch}]]
+    set xr0 [on_grid [expr {$x_ra + $res_w / 2.0 + 1.5}]]
     set bank_bottom $margin
     set bank_top [expr {$bank_bottom + max($rs_h, $r2_h, $ra_h)}]
-    set yc1 [expr {$bank_top + $channel + $unit_h / 2.0}]
-    set yc2 [expr {$yc1 + $unit_h + $row_gap}]
-    set y_mid [on_grid [expr {($yc1 + $yc2) / 2.0}]]
 
-    set x_r2 [on_grid [expr {$xm - $res_pitch / 2.0}]]
-    set x_r3 [on_grid [expr {$xm + $res_pitch / 2.0}]]
-    set x_rd [on_grid [expr {$xm + 1.5 * $res_pitch}]]
-    set x_ra [on_grid [expr {$xm + 2.5 * $res_pitch}]]
-    set xr0 [on_grid [expr {$x_ra + $res_w / 2.0 + 1.5}]]
+    set x_dummy_left [expr {$margin + $dummy_w / 2.0}]
+    set x_mirror {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend x_mirror [expr {$x_dummy_left + $dummy_w / 2.0 + $gap + $unit_w / 2.0 + $k * ($unit_w + $gap)}]
+    }
+    set x_dummy_right [expr {[lindex $x_mirror 3] + $unit_w / 2.0 + $gap + $dummy_w / 2.0}]
+    set mirror_right [expr {$x_dummy_right + $dummy_w / 2.0}]
+    set y_row [on_grid [expr {$bank_top + $channel + $unit_h / 2.0}]]
+    set y_tap [on_grid [expr {$bank_top + $channel / 2.0}]]
 
     # PMOS band: tap ring 0.2 inside its n-well, devices 0.5 inside the ring
     set ring_in 0.2
@@ -110,25 +112,24 @@ proc fvf_in_draw {} {
     set x_mc2 [on_grid [expr {$x_m1 + $nr_half_x + 1.0 + $mc2_w / 2.0}]]
     set ms_drain_x [on_grid $x_mcg]
     set x_ms [on_grid [expr {$ms_drain_x - ($ms_w / 2.0 - 0.145)}]]
-    set y_ms [on_grid [expr {$y_m1 - 4.0}]]
+    set y_ms $y_m1
 
     set width [on_grid [expr {max($mirror_right, $nw_x1) + $margin}]]
-    set height [on_grid [expr {$yc2 + $unit_h / 2.0 + $margin}]]
+    set height [on_grid [expr {$y_row + $unit_h / 2.0 + $margin}]]
     set edge [expr {$height - 0.15}]
 
-    # ---- mirror quad -------------------------------------------------------
-    fvf_place MD1L MD $x_d1 $yc1
-    fvf_place M2A M2 $x_a $yc1
-    fvf_place M3A M3 $x_b $yc1
-    fvf_place MD1R MD $x_d2 $yc1
-    fvf_place MD2L MD $x_d1 $yc2
-    fvf_place M3B M3 $x_a $yc2
-    fvf_place M2B M2 $x_b $yc2
-    fvf_place MD2R MD $x_d2 $yc2
+    # ---- mirror row ----------------------------------------------------------
+    set mirror_names {M2A M3A M3B M2B}
+    fvf_place MDL MD $x_dummy_left $y_row
+    foreach name $mirror_names x $x_mirror {
+        fvf_place $name [string range $name 0 1] $x $y_row
+    }
+    fvf_place MDR MD $x_dummy_right $y_row
+    set xm [on_grid [expr {([lindex $x_mirror 1] + [lindex $x_mirror 2]) / 2.0}]]
 
     # ---- resistors ---------------------------------------------------------
     for {set k 1} {$k <= $rs_units} {incr k} {
-        set x [expr {$x_r2 - ($rs_units + 1 - $k) * $res_pitch}]
+        set x [expr {$x_rs1 + ($k - 1) * $res_pitch}]
         fvf_place RS$k RS $x [expr {$bank_bottom + $rs_h / 2.0}]
     }
     fvf_place R2 R2 $x_r2 [expr {$bank_bottom + $r2_h / 2.0}]
@@ -146,10 +147,10 @@ proc fvf_in_draw {} {
     # ---- wells and rings ---------------------------------------------------
     tap_ring ptap 0 0 $width $height
 
-    # substrate taps between the mirror rows keep every n-diffusion within
-    # the latch-up distance
-    tap_strip ptap 0 $width $y_mid
-    tap_strip ptap [expr {$x_m1 + $nr_half_x + 0.5}] $width [expr {$y_ms - 2.5}]
+    # substrate taps under the mirror row keep every n-diffusion within the
+    # latch-up distance
+    tap_strip ptap 0 $width $y_tap
+    tap_strip ptap [expr {$x_m1 + $nr_half_x + 0.5}] $width [expr {$y_m1 - $mc2_h / 2.0 - 1.0}]
 
     paint_rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
     tap_ring ntap [expr {$nw_x0 + $ring_in}] [expr {$nw_y0 + $ring_in}] \
@@ -187,69 +188,52 @@ proc fvf_in_draw {} {
     set band_tap_top [expr {$nw_y1 - $ring_in - $ring_w / 2.0}]
 
     # ---- mirror wiring -----------------------------------------------------
-    # bus heights in each row, as fractions of the finger
+    # bus heights, as fractions of the finger
     set step [expr {[dict get $::device_info(M2A) w] / 6.0}]
-    foreach row {1 2} yc [list $yc1 $yc2] {
-        set level($row,s2)  [on_grid [expr {$yc - 2 * $step}]]
-        set level($row,s3)  [on_grid [expr {$yc - $step}]]
-        set level($row,vss) [on_grid $yc]
-        set level($row,d2)  [on_grid [expr {$yc + $step}]]
-        set level($row,cp)  [on_grid [expr {$yc + 2 * $step}]]
-    }
+    set level(s2)  [on_grid [expr {$y_row - 2 * $step}]]
+    set level(s3)  [on_grid [expr {$y_row - $step}]]
+    set level(vss) [on_grid $y_row]
+    set level(d2)  [on_grid [expr {$y_row + $step}]]
+    set level(cp)  [on_grid [expr {$y_row + 2 * $step}]]
 
-    # gates: top straps of row 1, bottom straps of row 2, joined between rows
-    set g1 [gate_y M2A top]
-    set g2 [gate_y M3B bottom]
-    paint_wire m1 [expr {[sd_x M2A 0] + 0.165}] $g1 [expr {[sd_x M3A 2] - 0.165}] $g1
-    paint_wire m1 [expr {[sd_x M3B 0] + 0.165}] $g2 [expr {[sd_x M2B 2] - 0.165}] $g2
-    foreach x [list $x_a $x_b] { paint_wire m1 $x $g1 $x $g2 }
+    # gates b: one strap along the top of the four halves
+    set y_gate [gate_y M2A top]
+    paint_wire m1 [expr {[sd_x M2A 0] + 0.165}] $y_gate [expr {[sd_x M2B 2] - 0.165}] $y_gate
 
     # dummies: every terminal on vss
-    foreach {name side} {MD1L top MD1R top MD2L bottom MD2R bottom} {
+    foreach name {MDL MDR} {
         lassign [sd_span $name] low high
-        set gy [gate_y $name $side]
-        set from [expr {$side eq "top" ? $high - 0.1 : $low + 0.1}]
-        paint_rect m1 [expr {[sd_x $name 0] - 0.115}] $from [expr {[sd_x $name 1] + 0.115}] \
-            [expr {$gy + ($side eq "top" ? 0.115 : -0.115)}]
+        paint_rect m1 [expr {[sd_x $name 0] - 0.115}] [expr {$high - 0.1}] \
+            [expr {[sd_x $name 1] + 0.115}] [expr {[gate_y $name top] + 0.115}]
+        foreach k {0 1} { drop_via [sd_x $name $k] $level(vss) m1 m2 }
     }
+    drop_via $ring_left $level(vss) m1 m2
+    paint_wire m2 $ring_left $level(vss) [sd_x MDR 1] $level(vss)
 
-    foreach row {1 2} left [list MD1L MD2L] first [list M2A M3B] second [list M3A M2B] right [list MD1R MD2R] {
-        set first_net [expr {[string match M2* $first] ? "s2" : "s3"}]
-        set first_drain [expr {[string match M2* $first] ? "d2" : "cp"}]
-        set second_net [expr {[string match M2* $second] ? "s2" : "s3"}]
-        set second_drain [expr {[string match M2* $second] ? "d2" : "cp"}]
-        sd_strap $first even $level($row,$first_net)
-        sd_strap $first odd $level($row,$first_drain)
-        sd_strap $second even $level($row,$second_net)
-        sd_strap $second odd $level($row,$second_drain)
-        foreach name [list $left $right] {
-            foreach k {0 1} { drop_via [sd_x $name $k] $level($row,vss) m1 m2 }
-        }
-        set y $level($row,vss)
-        drop_via $ring_left $y m1 m2
-        paint_wire m2 $ring_left $y [sd_x $right 1] $y
-        foreach net {s2 s3} {
-            set y $level($row,$net)
-            paint_wire m2 [sd_x $first 0] $y [sd_x $second 2] $y
-        }
-        foreach net {d2 cp} {
-            set y $level($row,$net)
-            paint_wire m2 [sd_x $first 1] $y [expr {$x_mc2 + 2.0}] $y
-        }
+    # sources on the outer strips, drains on the middle strip of each half
+    foreach name $mirror_names {
+        set prefix [string range $name 0 1]
+        sd_strap $name even $level([expr {$prefix eq "M2" ? "s2" : "s3"}])
+    }
+    drop_via [sd_x M2A 1] $level(d2) m1 m2
+    drop_via [sd_x M2B 1] $level(d2) m1 m2
+    drop_via [sd_x M3A 1] $level(cp) m1 m2
+    drop_via [sd_x M3B 1] $level(cp) m1 m2
+    foreach net {s2 s3} {
+        paint_wire m2 [sd_x M2A 0] $level($net) [sd_x M2B 2] $level($net)
     }
 
     # sources down to R2 and R3, copy output up to the edge
     foreach net {s2 s3} x [list $x_r2 $x_r3] res {R2 R3} {
         lassign [res_end $res top] rx ry
-        drop_via $x $level(1,$net) m2 m3
-        drop_via $x $level(2,$net) m2 m3
+        drop_via $x $level($net) m2 m3
         drop_via $rx $ry m1 m3
-        paint_wire m3 $x $ry $x $level(2,$net)
+        paint_wire m3 $x $ry $x $level($net)
     }
-    set x_cp [on_grid [expr {$xm + 2.5}]]
-    drop_via $x_cp $level(1,cp) m2 m3
-    drop_via $x_cp $level(2,cp) m2 m3
-    paint_wire m3 $x_cp $level(1,cp) $x_cp $edge
+    set x_cp [on_grid [expr {$xm - 0.6}]]
+    paint_wire m2 [sd_x M3A 1] $level(cp) [sd_x M3B 1] $level(cp)
+    drop_via $x_cp $level(cp) m2 m3
+    paint_wire m3 $x_cp $level(cp) $x_cp $edge
 
     # ---- resistor string and ends ------------------------------------------
     for {set k 1} {$k < $rs_units} {incr k} {
@@ -298,9 +282,9 @@ proc fvf_in_draw {} {
     drop_via $iso_tap_right $y_in_mc2 m1 m2
     paint_wire m2 [sd_x MC2 2] $y_d2_mc2 $x_d2 $y_d2_mc2
     drop_via $x_d2 $y_d2_mc2 m2 m3
-    drop_via $x_d2 $level(1,d2) m2 m3
-    drop_via $x_d2 $level(2,d2) m2 m3
-    paint_wire m3 $x_d2 $y_d2_mc2 $x_d2 $level(2,d2)
+    drop_via $x_d2 $level(d2) m2 m3
+    paint_wire m3 $x_d2 $y_d2_mc2 $x_d2 $level(d2)
+    paint_wire m2 [sd_x M2A 1] $level(d2) [sd_x M2B 1] $level(d2)
 
     # sink MS: source down to the string, drain on b
     set y_ms_gate [gate_strap MS top]
@@ -335,16 +319,14 @@ proc fvf_in_draw {} {
     # b: MCG drain, MS drain and the mirror gates
     drop_via $x_b_line $y_p m1 m3
     drop_via $x_b_line $y_ms m1 m3
-    drop_via $x_b_line $y_mid m2 m3
-    paint_wire m3 $x_b_line $y_ms $x_b_line $y_mid
-    paint_wire m2 $x_b $y_mid $x_b_line $y_mid
-    drop_via $x_b $y_mid m1 m2
+    set y_b [gate_via M2B top $x_b_line]
+    paint_wire m3 $x_b_line $y_ms $x_b_line $y_b
 
-    # MCG gate on vss through the row 1 vss bus
+    # MCG gate on vss through the mirror's vss bus
     paint_wire m1 [sd_x MCG 2] $y_cg $x_gate_cg $y_cg
     set y_cg [gate_via MCG top $x_gate_cg]
-    drop_via $x_gate_cg $level(1,vss) m2 m3
-    paint_wire m3 $x_gate_cg $y_cg $x_gate_cg $level(1,vss)
+    drop_via $x_gate_cg $level(vss) m2 m3
+    paint_wire m3 $x_gate_cg $y_cg $x_gate_cg $level(vss)
 
     # ---- lines to the top edge ---------------------------------------------
     drop_via $x_vdd $band_tap_top m1 m3

@@ -9,16 +9,16 @@ source [file join [file dirname [info script]] lib.tcl]
 # common-centroid quad with dummies.
 #       name   model               sizes
 set zout_devices {
-    MF1    pfet_01v8           {W 60     L 2      nf 6}
-    MF2    pfet_01v8           {W 60     L 2      nf 6}
-    MD     pfet_01v8           {W 10     L 2      nf 1}
+    MF1    pfet_01v8           {W 100    L 2      nf 5}
+    MF2    pfet_01v8           {W 100    L 2      nf 5}
+    MD     pfet_01v8           {W 20     L 2      nf 1}
     MFC1   pfet_01v8           {W 20     L 0.5    nf 2}
     MFC2   pfet_01v8           {W 20     L 0.5    nf 2}
     MCP    nfet_01v8           {W 20     L 0.5    nf 2}
     MCN    nfet_01v8           {W 20     L 0.5    nf 2}
-    RF1    res_high_po_1p41    {L 19.74}
-    RF2    res_high_po_1p41    {L 19.74}
-    RD     res_high_po_1p41    {L 19.74}
+    RF1    res_high_po_1p41    {L 5.92}
+    RF2    res_high_po_1p41    {L 5.92}
+    RD     res_high_po_1p41    {L 5.92}
 }
 
 foreach {name model sizes} $zout_devices {
@@ -119,11 +119,16 @@ proc zout_draw {} {
     paint_rect nwell $nw_x0 $nw_y0 $nw_x1 $nw_y1
     tap_ring ntap [expr {$nw_x0 + $ring_in}] [expr {$nw_y0 + $ring_in}] \
         [expr {$nw_x1 - $ring_in}] [expr {$nw_y1 - $ring_in}]
+
+    # n-well taps between the flip rows keep every p-diffusion within the
+    # latch-up distance
+    tap_strip ntap [expr {$nw_x0 + $ring_in}] [expr {$nw_x1 - $ring_in}] $y_mid
     set ring_left [expr {$ring_w / 2.0}]
     set ring_top [expr {$height - $ring_w / 2.0}]
 
     # ---- flip wiring -------------------------------------------------------
-    set step [expr {[dict get $::device_info(MF1A) w] / 6.0}]
+    # buses stay within the cascodes' shorter fingers
+    set step [expr {[dict get $::device_info(MFC1) w] / 6.0}]
     foreach row {1 2} yc [list $yc1 $yc2] {
         set level($row,sf1) [on_grid [expr {$yc - 2 * $step}]]
         set level($row,sf2) [on_grid [expr {$yc - $step}]]
@@ -133,10 +138,11 @@ proc zout_draw {} {
     }
 
     # gates fi: top straps of row 1, bottom straps of row 2, joined between rows
+    set last [dict get $::device_info(MF1A) nf]
     set g1 [gate_y MF1A top]
     set g2 [gate_y MF2B bottom]
-    paint_wire m1 [expr {[sd_x MF1A 0] + 0.165}] $g1 [expr {[sd_x MF2A 6] - 0.165}] $g1
-    paint_wire m1 [expr {[sd_x MF2B 0] + 0.165}] $g2 [expr {[sd_x MF1B 6] - 0.165}] $g2
+    paint_wire m1 [expr {[sd_x MF1A 0] + 0.165}] $g1 [expr {[sd_x MF2A $last] - 0.165}] $g1
+    paint_wire m1 [expr {[sd_x MF2B 0] + 0.165}] $g2 [expr {[sd_x MF1B $last] - 0.165}] $g2
     foreach x [list $x_a $x_b] { paint_wire m1 $x $g1 $x $g2 }
 
     # dummies: every terminal on vdd
@@ -162,7 +168,7 @@ proc zout_draw {} {
         paint_wire m2 $x_vdd $y [sd_x $right 1] $y
         foreach net {sf1 sf2} {
             set y $level($row,$net)
-            paint_wire m2 [sd_x $first 0] $y [sd_x $second 6] $y
+            paint_wire m2 [sd_x $first 0] $y [sd_x $second $last] $y
         }
         foreach net {f1 f2} {
             set y $level($row,$net)
