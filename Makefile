@@ -22,7 +22,7 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT         := $(BUILD)/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings clean
+.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic clean
 
 all: netlist
 
@@ -70,6 +70,18 @@ check: netlist layout check-passives
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run signoff/ammnotch.toml
+	$(MAKE) --no-print-directory mismatch-schematic
+
+# The sign-off run simulates the mismatch samples on the extracted core; the
+# specification asks for schematic transistors, so the depth row is run once
+# more on them here.
+mismatch-schematic: netlist
+	@mkdir -p $(BUILD)
+	signoff sim signoff/ammnotch.toml depth --corner tt --schematic \
+	  --out $(BUILD)/mismatch_schematic > $(BUILD)/mismatch_schematic.txt; \
+	  status=$$?; cat $(BUILD)/mismatch_schematic.txt; test $$status -eq 0 || exit $$status
+	@grep -q '^row depth_untrimmed_mismatch, met on the schematic' $(BUILD)/mismatch_schematic.txt \
+	  || { echo "depth_untrimmed_mismatch not met on schematic transistors"; exit 1; }
 
 # ---- sign-off ------------------------------------------------------------------
 signoff: netlist layout

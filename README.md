@@ -23,44 +23,57 @@ currents has a null at 127.3 kHz; a 5-bit trim on pins sets the null.
 ## Results
 
 The table gives every row of the specification's locked limits and the
-project's own rows, from `signoff run signoff/ammnotch.toml` (signoff 1.6c)
-on the sources of this commit, run on 2026-12-25. Every figure comes from
-schematic transistors with estimated wire loads; nothing is extracted yet and
-no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and
-MIM low). The verdict of that run is SIGNOFF OPEN: every failure is on
-`signoff/pending`.
+project's own rows, from `signoff run signoff/ammnotch.toml` and `signoff run
+signoff/core.toml` (signoff 1.6c) on the sources of this commit, run on
+2026-12-25. The core (bias, both input followers, zout and buffer) is drawn
+and every row of ammnotch.toml runs on its capacitance-only extraction; the
+passive network, R_z and the trim drivers stay schematic with estimated wire
+loads, which is why the sign-off's own table says "on the schematic" for
+every row that includes them. The sign-off run also simulates the mismatch
+samples on the extracted core; the specification asks for the depth row on
+schematic transistors, so `make check` runs it once more there (`make
+mismatch-schematic`, 41.7 dB), and the difference stands in `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM
+low). The verdicts of those runs are SIGNOFF OPEN (ammnotch: the model, logic
+and flow rows are not built and stand in `signoff/pending`) and SIGNOFF PASS
+(core).
 
 | row | value (worst) | limit | where | status | netlist |
 |---|---|---|---|---|---|
-| atten_trimmed | 35.7 dB | >= 30 dB | ss_cold, 27 C | met | schematic |
-| atten_code_held | 31.8 dB | >= 20 dB | ss_cold, -20 C | met | schematic |
-| depth_untrimmed_mismatch (30 samples) | 42.0 dB | >= 22 dB | tt, sample 10 | met | schematic |
-| psrr | 24.4 dB | >= 34 dB | ss_cold | pending | schematic |
-| buffer_gain_error (1.62 V) | 0.66 % | <= 2 % | ss_cold | met | schematic |
-| noise (0.5 Hz-10 kHz) | 0.92 nA | <= 1 nA | ff_hot | met | schematic |
-| supply_current | 88.4 uA | <= 120 uA | tt | met | schematic |
-| psrr_1meg (stretch) | 24.4 dB | >= 40 dB | ss_cold | missed, gates nothing | schematic |
-| depth_untrimmed_mismatch_30 (stretch) | 42.0 dB | >= 30 dB | tt | met | schematic |
-| main_typical | 62.2 dB | >= 30 dB | tt | met | schematic |
-| main_every_corner | 33.6 dB | >= 20 dB | ff_hot | met | schematic |
-| transres_typical | 49.8 kOhm | 47.5-52.5 kOhm | tt | met | schematic |
-| transres_every_corner | 44.1 kOhm | 40-60 kOhm | ff_hot | met | schematic |
-| stability_fvf_p | 55.9 deg | >= 45 deg | tt | met | schematic |
-| stability_fvf_n | 67.5 deg | >= 45 deg | ff_hot | met | schematic |
-| stability_buffer | 75.5 deg | >= 45 deg | tt | met | schematic |
+| atten_trimmed | 37.4 dB | >= 30 dB | ff_hot, 27 C | met | extracted core |
+| atten_code_held | 33.9 dB | >= 20 dB | ff_hot, -20 C | met | extracted core |
+| depth_untrimmed_mismatch (30 samples) | 41.2 dB (41.7 dB) | >= 22 dB | tt, sample 23 (20) | met | extracted core (schematic) |
+| psrr | 34.0 dB | >= 34 dB | tt, 8 uA, 1 MHz | met | extracted core |
+| buffer_gain_error (1.62 V) | 0.67 % | <= 2 % | ss_cold | met | extracted core |
+| noise (0.5 Hz-10 kHz) | 0.90 nA | <= 1 nA | ff_hot | met | extracted core |
+| supply_current | 95.3 uA | <= 120 uA | tt | met | extracted core |
+| psrr_1meg (stretch) | 34.0 dB | >= 40 dB | tt | missed, gates nothing | extracted core |
+| depth_untrimmed_mismatch_30 (stretch) | 41.2 dB (41.7 dB) | >= 30 dB | tt | met | extracted core (schematic) |
+| main_typical | 53.7 dB | >= 30 dB | tt | met | extracted core |
+| main_every_corner | 38.6 dB | >= 20 dB | ff_hot | met | extracted core |
+| transres_typical | 49.9 kOhm | 47.5-52.5 kOhm | tt | met | extracted core |
+| transres_every_corner | 44.2 kOhm | 40-60 kOhm | ff_hot | met | extracted core |
+| stability_fvf_p | 52.8 deg | >= 45 deg | ff_hot | met | extracted core |
+| stability_fvf_n | 66.2 deg | >= 45 deg | ff_hot | met | extracted core |
+| stability_buffer | 74.3 deg | >= 45 deg | tt | met | extracted core |
 | model_centre | not built | <= 3 % | | pending | model |
 | logic_reset, logic_bench | not built | 0 | | pending | logic |
 | flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, >= 0 ns | | pending | flow |
-| iin_floor (project) | 0.109 V | >= 0.1 V | ff_hot | met | schematic |
-| zin_p_10k, zin_n_10k (project) | 42.3 Ohm | <= 50 Ohm | ff_hot | met | schematic |
-| zin_127k, zin_n_127k (project) | 484 Ohm | <= 1 kOhm | ff_hot | met | schematic |
-| zin_dz_127k (project) | 141 Ohm | <= 200 Ohm | ff_hot | met | schematic |
-| flip_headroom (project) | 0.384 V | >= 0.35 V | ss_cold | met | schematic |
+| iin_floor (project) | 0.137 V | >= 0.1 V | ff_hot | met | extracted core |
+| iin_floor_mismatch (project, mean less 3 sigma, 30 samples) | 0.125 V | >= 0.1 V | ff_hot | met | extracted core |
+| zin_p_10k, zin_n_10k (project) | 39.0 Ohm | <= 50 Ohm | ff_hot (p) | met | extracted core |
+| zin_127k, zin_n_127k (project) | 304 Ohm | <= 1 kOhm | ff_hot | met | extracted core |
+| zin_dz_127k (project) | 125 Ohm | <= 200 Ohm | ff_hot | met | extracted core |
+| sat_margin (project) | 67 mV | >= 50 mV | ff_hot | met | extracted core |
+| trim_step_error (project) | 0.068 LSB | <= 0.3 LSB | ff_hot | met | extracted core |
+| trim_step_error_levels (project) | 0.063 LSB | <= 0.3 LSB | ff_hot | met | schematic network |
+| trim_code_margin (project, 30 samples) | 2 codes | >= 1 | ss_cold, ff_hot | met | extracted core |
+| buffer_gain_error_core (core.toml) | 0.67 % | <= 2 % | ss_cold | met | extracted core |
+| core DRC (KLayout, Magic), LVS | 0 errors, match | 0, match | | met | layout |
 
-The specification asks for rows 1, 2, 4 and 5 on extracted transistors; the
-core is not drawn yet, so these are schematic figures and stay listed in
-`signoff/pending`. The datasheet is `doc/datasheet.rst`.
+The drawn core is 196.0 um by 194.9 um (core.area_um2 = 38,304 um2 in the
+core.toml run); its picture is `doc/img/core_layout.png`. The area is
+reported, not bound. The datasheet is `doc/datasheet.rst`.
 
 ## Sign-off
 
@@ -76,19 +89,24 @@ Two commands do all on a fresh machine, from the checkout:
 
 ```
 make typical      # main job: the whole circuit in the time domain at typical
-make check        # tests: netlists, generated files, unit tests and the whole sign-off
+make check        # tests: netlists, layout, generated files, unit tests and the whole sign-off
 ```
 
 `.ci/run` installs what the tests import and calls `make check`. Other targets:
-`make netlist`, `make sim BENCH=noise CORNER=ss_cold`, `make passives` (types
-out the passive cells again), `make plots` (datasheet curves from the last
-whole run; needs matplotlib) and `make buffer-bench` (the buffer's own block
-bench at tt, outside the sign-off).
+`make netlist`, `make layout` (writes build/layout/core.gds with Magic),
+`make layout-png`, `make sim BENCH=noise CORNER=ss_cold`, `make passives`
+(types out the passive cells again), `make plots` (datasheet curves from the
+last whole run; needs matplotlib), `make mismatch-schematic` (the depth row
+on schematic transistors), `make crossings` (the shortest bench of each block
+at the corner crossings, outside CI; results in doc/design_notes.rst,
+section 6) and `make buffer-bench` (the buffer's own block bench at tt,
+outside the sign-off).
 
 ## Tools
 
-ngspice 45, xschem 3.4, the sky130A kit under `$PDK_ROOT`, signoff, GNU make
-and Python 3 with numpy and pytest.
+ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5 and KLayout 0.30 (the last two
+through signoff's DRC and LVS), the sky130A kit under `$PDK_ROOT`, signoff,
+GNU make and Python 3 with numpy and pytest.
 
 ## Layout of the sources
 
@@ -96,8 +114,10 @@ and Python 3 with numpy and pytest.
 |---|---|
 | `xschem/` | leaf cells (bias, fvf_in, zout, buffer, trim_drv) and core, hand-drawn schematics |
 | `scripts/passives.py` | types out `spice/notch_rc.spice` and `spice/rz.spice` |
-| `spice/ammnotch.spice` | hand-written top level |
+| `spice/ammnotch.spice` | hand-written top level, with the input followers' well junctions |
+| `layout/` | Magic scripts that draw core: one file a block (bias, fvf_in, zout, buffer), core.tcl assembles them, lib.tcl holds the shared procedures |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
-| `tools/` | measurement code of the post scripts, with tests in `tests/` |
-| `signoff/` | configuration, the locked limits and corners, the pending list |
+| `tools/` | measurement code of the post scripts and the saturation margin command, with tests in `tests/` |
+| `signoff/` | ammnotch.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), the locked limits and corners, the pending list |
+| `crossings/` | corner crossings for `make crossings`, outside CI |
 | `doc/` | datasheet, design review result, design notes |
