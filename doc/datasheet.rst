@@ -9,8 +9,8 @@ ammnotch is a current-input notch filter on SKY130 for an optical heart-rate
 front end. It removes the 127.3 kHz carrier of a wireless charger from the
 photodiode current and drives the ADC's 2 pF sampling capacitor with a
 buffered voltage, vout = vref - 50 kOhm x I_pd in the pass band. The input
-nodes are held near 0.67 V by folded flipped voltage followers, so the
-photodiode stays reverse-biased up to 8 uA.
+nodes are held near 0.69 V (0.64-0.75 V over the corners) by folded flipped
+voltage followers, so the photodiode stays reverse-biased up to 8 uA.
 
 The network is a second-order current-mode notch meeting
 R1 C2 = R1 C1 + R2 C2, with R1 = 50 kOhm, R2 = 25 kOhm, C1 = 25 pF and
@@ -18,8 +18,10 @@ C2 = 50 pF at the nominal code. Its centre is 127.3 kHz with Q = 0.25. The
 p and n inputs carry I_p and I_n with I_p + I_n = I_pd; z receives I_n - I_p.
 
 All figures in this document are from `signoff run signoff/ammnotch.toml` on
-the sources of the commit that carries it (2026-12-25), on schematic
-transistors with estimated wire loads, unless a section says otherwise.
+the sources of the commit that carries it (2026-12-25), with the transistor
+core as its capacitance-only extraction and the passive network, R_z and the
+trim drivers as schematics with estimated wire loads, unless a section says
+otherwise.
 
 2. Pins
 =======
@@ -86,7 +88,7 @@ listed below.
 
 The binding and main-function figures, worst over the corners, are given
 below. The trim code is the one that a search at 27 C and 4 uA picks at each
-corner (12 at tt, 1 at ss_cold, 28 at ff_hot).
+corner (13 at tt, 2 at ss_cold, 29 at ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -96,45 +98,45 @@ corner (12 at tt, 1 at ss_cold, 28 at ff_hot).
      - Limit
      - Where
    * - Attenuation at 127.3 kHz against 10 kHz, trimmed, 27 C
-     - 35.7 dB
+     - 37.4 dB
      - at least 30 dB
-     - ss_cold
+     - ff_hot
    * - The same with the code held, -20 C and 85 C
-     - 31.8 dB
+     - 33.9 dB
      - at least 20 dB
-     - ss_cold, -20 C
+     - ff_hot, -20 C
    * - Untrimmed depth at the notch's own centre, 30 mismatch samples
-     - 42.0 dB
+     - 41.2 dB (41.7 dB on schematic transistors)
      - at least 22 dB
      - tt
    * - Supply rejection, DC to 1 MHz
-     - 24.4 dB
-     - at least 34 dB (missed)
-     - ss_cold
+     - 34.0 dB
+     - at least 34 dB
+     - tt, 8 uA, 1 MHz
    * - Buffer gain error, 0.5-1.1 V, 1.62 V
-     - 0.66 %
+     - 0.67 %
      - at most 2 %
      - ss_cold
    * - Input-referred noise, 0.5 Hz-10 kHz
-     - 0.92 nA
+     - 0.90 nA
      - at most 1 nA
      - ff_hot
    * - Supply current, 0 and 8 uA
-     - 88.4 uA
+     - 95.3 uA
      - at most 120 uA
      - tt
    * - Carrier rejection in the time domain
-     - 62.2 dB (tt), 33.6 dB (every corner)
+     - 53.7 dB (tt), 38.6 dB (every corner)
      - 30 dB, 20 dB
      - tt, ff_hot
    * - Pass-band transresistance
-     - 49.8 kOhm (tt), 44.1-55.3 kOhm
+     - 49.9 kOhm (tt), 44.2-55.4 kOhm
      - 47.5-52.5 kOhm, 40-60 kOhm
      - tt, ff_hot
    * - Phase margin, p input, n input, buffer
-     - 55.9, 67.5, 75.5 deg
+     - 52.8, 66.2, 74.3 deg
      - at least 45 deg
-     - tt, ff_hot, tt
+     - ff_hot, ff_hot, tt
 
 The input stage's own figures, from the core bench, are below.
 
@@ -143,19 +145,15 @@ The input stage's own figures, from the core bench, are below.
 
    * - Figure
      - Value
-   * - Input impedance at 10 kHz, p and n, 0-8 uA
-     - 18-42 Ohm
+   * - Input impedance at 10 kHz, 0-8 uA
+     - p 30-39 Ohm, n 4-7 Ohm
    * - Input impedance at 127.3 kHz
-     - 230-484 Ohm; p/n difference at most 141 Ohm
-   * - p/n copy gain at 127.3 kHz
-     - within 1.1 %
-   * - p minus n lag at 127.3 kHz, 0, 4 and 8 uA
-     - tt 0.94, 0.23, 1.61 deg; ss_cold 0.98, 0.73, 2.48 deg; ff_hot 1.00,
-       -0.80, 0.22 deg
-   * - Flip input node
-     - 0.38 V at ss_cold, 0 uA
+     - 139-304 Ohm; p/n difference at most 125 Ohm
+   * - Least V_DS - V_DSAT in bias, fvf_in and zout
+     - 67 mV at ff_hot
    * - Photodiode node, lowest
-     - 0.109 V at ff_hot, code 28, 8 uA
+     - 0.137 V at ff_hot, code 29, 8 uA; 0.125 V as the mean less three sigma
+       of 30 mismatch samples
 
 5. Curves
 =========
@@ -187,13 +185,16 @@ listed below.
    * - bias
      - xschem/bias.sch
      - NMOS lines from the 5 uA reference; PMOS lines from PMOS diodes at vdd,
-       decoupled to vdd; the input level vb; cascode lines; the buffer's own
-       unit lines
+       decoupled to vdd; the follower source line pa from a replica whose
+       diode loop closes through a follower, filtered toward vdd; the input
+       level vb, filtered toward vss; cascode lines vcn and vcp from replicas
+       of the shunt and the flip; the buffer's own unit lines; 22 uA
    * - fvf_in (two)
      - xschem/fvf_in.sch
      - folded flipped voltage follower: 15 uA source, follower in its own
-       p-well, PMOS common-gate fold with a 2.5 uA sink, degenerated shunt and
-       1:1 copy, both cascoded on one line
+       p-well in a deep n-well on vdd, PMOS common-gate fold with a 2.5 uA
+       sink, degenerated shunt and 1:1 copy (W/L 96/6, common-centroid), both
+       cascoded on one line
    * - zout
      - xschem/zout.sch
      - copy cascodes and the degenerated PMOS flip of the p copy into z
@@ -202,13 +203,15 @@ listed below.
      - class-AB unity follower of two complementary differential FVF cells,
        16 uA
    * - core
-     - xschem/core.sch
-     - the four blocks above
+     - xschem/core.sch, drawn by layout/*.tcl
+     - the four blocks above; 196.0 um by 194.9 um (38,304 um2, core.toml
+       run), DRC and LVS clean
    * - notch_rc, rz
      - spice/notch_rc.spice, spice/rz.spice (typed out by
        scripts/passives.py)
-     - R_s, trimmed R1 and R2 strings with NMOS bypass switches and balancing
-       dummies, C1 and C2 of unit MIMs, R_z
+     - R_s, trimmed R1 and R2 strings with NMOS bypass switches built from
+       units in proportion to their segments, each group in its own isolated
+       p-well, balancing dummies, C1 and C2 of unit MIMs, R_z
    * - trim_drv
      - xschem/trim_drv.sch
      - five inverters on an RC-filtered supply
@@ -224,8 +227,12 @@ from the SoC's trim register, which resets to 12.
 8. Verification status
 ======================
 
-Every figure above is from schematic transistors. The core has no layout yet,
-so no figure is extracted, and the real-number model, the trim register and
-its flow are not built. Supply rejection misses its limit at every corner;
-doc/design_notes.rst gives the analysis and the attempts so far. The open
-items are listed in signoff/pending.
+Every row of section 4 is met with the core extracted. The drawn core passes
+DRC (KLayout and Magic) and LVS in `signoff run signoff/core.toml`, whose
+planted layout and schematic faults are both caught. The real-number model,
+the trim register and its flow, and the split of depth into its causes are
+not built yet. Supply rejection meets its limit with no margin at tt (34.0 dB
+at 8 uA and 1 MHz against 38.1 dB on the schematic), and the 40 dB stretch row
+is missed. The corner crossings and their two misses of project rows are in
+doc/design_notes.rst, section 6. The open items are listed in
+signoff/pending.

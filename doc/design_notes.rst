@@ -202,6 +202,11 @@ vb, vcn and nbb, the flip with the vcp line, and the buffer with pbb.
      - -39.3
      - -46.5
 
+On the extracted core the row reads 34.0 dB at tt (8 uA, 1 MHz), 34.6 dB at
+ss_cold and 34.2 dB at ff_hot (sign-off run): met, with no margin at tt,
+where the extraction costs 7 dB at 8 uA. The split above was not repeated on
+the extracted core.
+
 The flip path at ss_cold and 0 uA is still the largest term: the p copy's
 cascode MCP keeps only 0.12 V of V_DS under the flip's input node there, so
 the copy node follows fi a little and its capacitance draws supply current
@@ -501,3 +506,105 @@ segment.
 - ``make crossings`` runs the shortest bench of each block (bufgain, core,
   sat, trim, stab) at the crossings of crossings/crossings.toml, outside CI;
   its results are in section 6.
+
+6. Corner crossings
+===================
+
+``make crossings`` ran the shortest bench of each block at the crossings that
+the specification's ranges allow, on the extracted core with the passive
+network, R_z and the trim drivers from their schematics (commit with this
+table, outside CI). The 27 C rows move the temperature inside each crossing;
+the trim column gives the code that the 27 C search picked and the worst
+attenuation at 27 C and with the code held at -20 C and 85 C. Rows missed are
+in bold and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Buffer gain error
+     - Z_in p at 10 kHz
+     - Z_in p - n at 127.3 kHz
+     - Phase margin p, n, buffer
+     - Saturation margin
+     - Trim code, attenuation
+   * - ss, -20 C, 1.62 V
+     - 0.67 %
+     - 37 Ohm
+     - 122 Ohm
+     - 56, 67, 77 deg
+     - 74 mV (MNFS)
+     - 2; 39.0 dB, 34.3 dB
+   * - ss, 85 C, 1.62 V
+     - 0.58 %
+     - **53 Ohm**
+     - 166 Ohm
+     - 54, 67, 74 deg
+     - **8 mV** (MCN)
+     - 2; 39.0 dB, 34.3 dB
+   * - ff, 85 C, 1.62 V
+     - 0.25 %
+     - 40 Ohm
+     - 130 Ohm
+     - 53, 66, 76 deg
+     - 64 mV (n copy M3)
+     - 29; 36.8 dB, 33.5 dB
+   * - ff, -20 C, 1.98 V
+     - 0.65 %
+     - 28 Ohm
+     - 94 Ohm
+     - 54, 66, 75 deg
+     - 72 mV (flip MF2)
+     - 29; 37.4 dB, 33.9 dB
+   * - ss, passives low, 27 C
+     - 0.66 %
+     - 32 Ohm
+     - 104 Ohm
+     - 53, 66, 75 deg
+     - 54 mV (flip MF2)
+     - 30; 39.4 dB, 35.2 dB
+   * - ff, passives high, 27 C
+     - 0.60 %
+     - 43 Ohm
+     - 136 Ohm
+     - 56, 67, 73 deg
+     - **25 mV** (MCN)
+     - 2; 39.2 dB, 33.9 dB
+
+The n copy's cascode MCN stands under z, which sits at 0.44-0.46 V at 8 uA
+where R_z is high; where the transistors are also fast or hot its V_GS is low,
+so the copy node cn rises and MCN keeps only 8 mV over V_DSAT. It is still
+saturated, and every row of the specification holds there. Lowering vcn would
+take the same margin from the shunt and copy at ff_hot, which keep 67 mV, so
+both cases are listed rather than mended.
+
+6.1 Input impedance of the extracted core below 30 kHz
+-------------------------------------------------------
+
+On the extracted core the p input reads 30-39 Ohm at 10 kHz and the n input
+4-7 Ohm (core bench), where the schematic gives 13 Ohm for both; at 127.3 kHz
+the two agree with the schematic within 15 Ohm. Between 1 kHz and 30 kHz the
+p impedance rises and the n impedance falls by about the same ratio, as if
+the two loops were coupled through a shared line, but the extracted coupling
+capacitances between the p and n sides and onto the shared lines are a few
+femtofarads and alike on both sides, and the operating points agree within
+12 mV. The cause was not found. The rows on Z_in hold at every corner (39 Ohm
+against 50 Ohm); the crossing at ss, 85 C, 1.62 V reads 53 Ohm.
+
+7. Layout
+=========
+
+7.1 Flip buses off the cascode fingers
+--------------------------------------
+
+In zout the wiring buses of the flip were placed for MF1 and MF2, whose
+fingers are 20 um, and missed the 10 um fingers of the cascodes under them;
+LVS found MFC2 unconnected. The buses now stay within the cascodes' fingers.
+
+7.2 Latch-up taps
+-----------------
+
+Magic's rules asked for taps closer to the large mirror rows: fvf_in gained
+substrate tap strips under the M2 and M3 row and under MC2 and MS, and zout an
+n-well tap strip between its flip rows.
+
