@@ -257,35 +257,10 @@ proc bias_extent {name} {
 }
 
 # centre x of gate finger i
-proc bias_finger_x {name i} {
-    set pitch [expr {[dict get $::device_info($name) l] + $::sd_pitch}]
-    return [on_grid [expr {[sd_x $name $i] + $pitch / 2.0}]]
-}
-
 proc bias_yc {name} {
     return [dict get $::device_info($name) y]
 }
 
-# metal1 from the gate pad of finger i to its neighbouring strip k
-proc bias_gate_tie {name i side k} {
-    set half [expr {[dict get $::device_info($name) l] / 2.0 - 0.02}]
-    set x [sd_x $name $k]
-    set pad [bias_finger_x $name $i]
-    if {$k == $i} {
-        set x1 [expr {$x - 0.115}]
-        set x2 [expr {$pad - $half + 0.1}]
-    } else {
-        set x1 [expr {$pad + $half - 0.1}]
-        set x2 [expr {$x + 0.115}]
-    }
-    lassign [sd_span $name] low high
-    set y [gate_y $name $side]
-    if {$side eq "top"} {
-        paint_rect m1 $x1 [expr {$high - 0.1}] $x2 [expr {$y + 0.115}]
-    } else {
-        paint_rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$low + 0.1}]
-    }
-}
 
 # every strip and the gate pads on one side joined on metal1 (a dummy)
 proc bias_dummy_tie {name side} {
@@ -434,27 +409,8 @@ proc bias_draw {} {
     }
 
     # ---- isolated p-well of MN4 ---------------------------------------------------
-    set pw [list [expr {$x_m4 - $pw_half_x}] [expr {$y_m4 - $pw_half_y}] \
-        [expr {$x_m4 + $pw_half_x}] [expr {$y_m4 + $pw_half_y}]]
-    paint_rect dnwell [expr {$x_m4 - $dn_half_x}] [expr {$y_m4 - $dn_half_y}] \
-        [expr {$x_m4 + $dn_half_x}] [expr {$y_m4 + $dn_half_y}]
-    foreach {a b c d} [list \
-        [expr {$x_m4 - $nr_half_x}] [expr {$y_m4 - $nr_half_y}] [expr {$x_m4 + $nr_half_x}] [lindex $pw 1] \
-        [expr {$x_m4 - $nr_half_x}] [lindex $pw 3] [expr {$x_m4 + $nr_half_x}] [expr {$y_m4 + $nr_half_y}] \
-        [expr {$x_m4 - $nr_half_x}] [lindex $pw 1] [lindex $pw 0] [lindex $pw 3] \
-        [lindex $pw 2] [lindex $pw 1] [expr {$x_m4 + $nr_half_x}] [lindex $pw 3]] {
-        paint_rect nwell $a $b $c $d
-    }
-    set ntap_half_x [expr {($nr_half_x + $pw_half_x) / 2.0 + $ring_w / 2.0}]
-    set ntap_half_y [expr {($nr_half_y + $pw_half_y) / 2.0 + $ring_w / 2.0}]
-    tap_ring ntap [expr {$x_m4 - $ntap_half_x}] [expr {$y_m4 - $ntap_half_y}] \
-        [expr {$x_m4 + $ntap_half_x}] [expr {$y_m4 + $ntap_half_y}]
-    tap_ring ptap [expr {$x_m4 - $tap_half_x}] [expr {$y_m4 - $tap_half_y}] \
-        [expr {$x_m4 + $tap_half_x}] [expr {$y_m4 + $tap_half_y}]
-    # Magic extracts no junction between the p-well and the deep n-well, so
-    # its size is printed for the schematic.
-    puts [format "bias p-well: area %.2f um2, perimeter %.2f um" \
-        [expr {4 * $pw_half_x * $pw_half_y}] [expr {4 * ($pw_half_x + $pw_half_y)}]]
+    lassign [isolated_pwell bias $x_m4 $y_m4 $pw_half_x $pw_half_y $dn_half_x $dn_half_y \
+        $nr_half_x $nr_half_y $tap_half_x $tap_half_y $ring_w] ntap_half_x ntap_half_y
 
     # ---- NMOS mirror row ---------------------------------------------------------
     set y_gate [gate_y MN1 top]
@@ -492,13 +448,13 @@ proc bias_draw {} {
 
     # ---- other NMOS ----------------------------------------------------------------
     # MN3: ns diode over ss3
-    bias_gate_tie MN3 0 top 1
+    gate_tie MN3 0 top 1
     bias_terminal ns [sd_x MN3 1] [bias_yc MN3]
     set pin_from(ns) [list [sd_x MN3 1] [bias_yc MN3]]
     bias_terminal ss3 [sd_x MN3 0] [bias_yc MN3]
 
     # MN9: nbb diode on vss
-    bias_gate_tie MN9 0 top 1
+    gate_tie MN9 0 top 1
     bias_supply vss MN9 0 [bias_yc MN9] $vss_rail m2
     bias_terminal nbb [sd_x MN9 1] [bias_yc MN9]
     set pin_from(nbb) [list [sd_x MN9 1] [bias_yc MN9]]
@@ -518,20 +474,20 @@ proc bias_draw {} {
     bias_terminal pa_r [sd_x MNF 0] [bias_yc MNF]
     bias_terminal vdd [sd_x MNF 1] [bias_yc MNF]
     set pin_from(vdd) [list [sd_x MNF 1] [bias_yc MNF]]
-    set y [gate_via MNF bottom [bias_finger_x MNF 0] m2]
+    set y [gate_via MNF bottom [finger_x MNF 0] m2]
     set x_qa [on_grid [expr {[sd_x MNF 1] + 1.0}]]
-    bias_wire qa m2 [bias_finger_x MNF 0] $y $x_qa $y
+    bias_wire qa m2 [finger_x MNF 0] $y $x_qa $y
     bias_via qa $x_qa $y m2 m3
     bias_rise qa $x_qa $y
 
     # MN4B: vpt diode over vx
-    bias_gate_tie MN4B 0 top 1
+    gate_tie MN4B 0 top 1
     bias_terminal vpt [sd_x MN4B 1] [bias_yc MN4B]
     bias_terminal vx [sd_x MN4B 0] [bias_yc MN4B]
 
     # MN4: vb_r diode with its source on the well's tap ring (vpt); the
     # deep n-well's ring takes vb_r from the same line
-    bias_gate_tie MN4 0 top 1
+    gate_tie MN4 0 top 1
     set y [on_grid [expr {$y_m4 - 2.0}]]
     paint_rect m1 [expr {$x_m4 - $tap_half_x + 0.2}] [expr {$y - 0.115}] [expr {[sd_x MN4 0] + 0.115}] [expr {$y + 0.115}]
     set iso_ntap_top [expr {$y_m4 + $ntap_half_y - $ring_w / 2.0}]
@@ -594,8 +550,8 @@ proc bias_draw {} {
     # MP2: ra6 source, qa drain, pa_r gate
     bias_terminal ra6 [sd_x MP2 0] [bias_yc MP2]
     bias_terminal qa [sd_x MP2 1] [bias_yc MP2]
-    set y [gate_via MP2 bottom [bias_finger_x MP2 0]]
-    bias_rise pa_r [bias_finger_x MP2 0] $y
+    set y [gate_via MP2 bottom [finger_x MP2 0]]
+    bias_rise pa_r [finger_x MP2 0] $y
 
     # MP6: pr diode over sf6
     set y_sf6 [on_grid [expr {[bias_yc MP6] + 2.5}]]
@@ -613,7 +569,7 @@ proc bias_draw {} {
     bias_rise pr [sd_x MP6 3] $y_pr
 
     # MP8: pbb diode on vdd
-    bias_gate_tie MP8 0 bottom 1
+    gate_tie MP8 0 bottom 1
     bias_supply vdd MP8 0 [expr {[bias_yc MP8] + 1.0}] $ntap_top m2
     bias_terminal pbb [sd_x MP8 1] [bias_yc MP8]
 

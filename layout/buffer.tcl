@@ -67,10 +67,6 @@ set buffer_ppair_strips {sp sp dp sp vout sp vout sp dp sp ap}
 
 # ---- local procs -------------------------------------------------------------
 # centre x of gate finger i
-proc buffer_finger_x {name i} {
-    set pitch [expr {[dict get $::device_info($name) l] + $::sd_pitch}]
-    return [on_grid [expr {[sd_x $name $i] + $pitch / 2.0}]]
-}
 
 # via on source/drain strip k at height y
 proc buffer_strip_via {name k y to} {
@@ -79,30 +75,9 @@ proc buffer_strip_via {name k y to} {
 
 # via on the gate pad of finger i
 proc buffer_pad_via {name i side to} {
-    return [gate_via $name $side [buffer_finger_x $name $i] $to]
+    return [gate_via $name $side [finger_x $name $i] $to]
 }
 
-# metal1 from the gate pad of finger i to its neighbouring strip k (i or
-# i + 1), only where no other pad lies beside that strip
-proc buffer_gate_tie {name i side k} {
-    set half [expr {[dict get $::device_info($name) l] / 2.0 - 0.02}]
-    set x [sd_x $name $k]
-    set pad [buffer_finger_x $name $i]
-    if {$k == $i} {
-        set x1 [expr {$x - 0.115}]
-        set x2 [expr {$pad - $half + 0.1}]
-    } else {
-        set x1 [expr {$pad + $half - 0.1}]
-        set x2 [expr {$x + 0.115}]
-    }
-    lassign [sd_span $name] low high
-    set y [gate_y $name $side]
-    if {$side eq "top"} {
-        paint_rect m1 $x1 [expr {$high - 0.1}] $x2 [expr {$y + 0.115}]
-    } else {
-        paint_rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$low + 0.1}]
-    }
-}
 
 # tap bar with metal1 on top, for rails and wells
 proc buffer_tap_bar {kind x1 y1 x2 y2} {
@@ -245,12 +220,12 @@ proc buffer_draw {} {
     set vout_a [expr {[gate_y pair top] + 0.045}]
     for {set i 0} {$i < [llength $buffer_pair_gates]} {incr i} {
         switch [lindex $buffer_pair_gates $i] {
-            z    { buffer_pad_via pair $i bottom m2; set last_z [buffer_finger_x pair $i] }
-            vout { buffer_pad_via pair $i top m2;    set last_vout [buffer_finger_x pair $i] }
+            z    { buffer_pad_via pair $i bottom m2; set last_z [finger_x pair $i] }
+            vout { buffer_pad_via pair $i top m2;    set last_vout [finger_x pair $i] }
         }
     }
-    buffer_gate_tie pair 0 bottom 0
-    buffer_gate_tie pair 18 top 19
+    gate_tie pair 0 bottom 0
+    gate_tie pair 18 top 19
     paint_wire m2 0.800 $z_low $last_z $z_low 0.32
     paint_wire m2 1.600 $vout_a $last_vout $vout_a 0.32
     set x_mn3 [sd_x mn3 0]
@@ -266,17 +241,17 @@ proc buffer_draw {} {
     for {set i 0} {$i < [llength $buffer_ppair_gates]} {incr i} {
         if {[lindex $buffer_ppair_gates $i] eq "z"} { buffer_pad_via ppair $i bottom m2 }
     }
-    set z_msa [buffer_finger_x msab 0]
+    set z_msa [finger_x msab 0]
     paint_wire m2 0.800 $z_high $z_msa $z_high 0.32
     set pad [gate_y ppair top]
-    paint_wire m1 [expr {[buffer_finger_x ppair 3] - 0.48}] $pad [expr {[buffer_finger_x ppair 6] + 0.48}] $pad
+    paint_wire m1 [expr {[finger_x ppair 3] - 0.48}] $pad [expr {[finger_x ppair 6] + 0.48}] $pad
     lassign [sd_span ppair] low high
     foreach k {4 6} {
         paint_rect m1 [expr {[sd_x ppair $k] - 0.115}] [expr {$high - 0.1}] [expr {[sd_x ppair $k] + 0.115}] $pad
     }
-    buffer_gate_tie ppair 0 top 0
+    gate_tie ppair 0 top 0
     paint_rect m1 [expr {[sd_x ppair 0] - 0.115}] [expr {$pad - 0.1}] [expr {[sd_x ppair 0] + 0.115}] $bar_wells
-    buffer_gate_tie pdum 0 top 1
+    gate_tie pdum 0 top 1
     buffer_strip_via pdum 0 $track(sp) m2
     buffer_strip_via pdum 1 $track(sp) m2
 
@@ -316,9 +291,9 @@ proc buffer_draw {} {
 
     # vc: cascode gates, MK's diode, MPK
     set x_vc [sd_x mpa2 0]
-    set x_mc [buffer_finger_x mc1 0]
-    paint_wire m1 [buffer_finger_x mc2 0] [gate_y mc2 bottom] $x_mc [gate_y mc1 bottom]
-    buffer_gate_tie mk 0 top 0
+    set x_mc [finger_x mc1 0]
+    paint_wire m1 [finger_x mc2 0] [gate_y mc2 bottom] $x_mc [gate_y mc1 bottom]
+    gate_tie mk 0 top 0
     set y [buffer_pad_via mc1 0 top m2]
     buffer_strip_via mk 0 21.500 m2
     paint_wire m2 [sd_x mk 0] 21.500 [sd_x mk 0] $y
@@ -331,9 +306,9 @@ proc buffer_draw {} {
     buffer_strip_via mpa2 0 27.500 m3
 
     # dp: MND diode and MNO gate, up to the PMOS pair's drains
-    set x_dp [buffer_finger_x mno 0]
+    set x_dp [finger_x mno 0]
     paint_wire m1 $x_dp [gate_y mno top] $x_dp [gate_y mnd bottom]
-    buffer_gate_tie mnd 0 bottom 0
+    gate_tie mnd 0 bottom 0
     drop_via $x_dp 17.840 m1 m3
     paint_wire m3 $x_dp 17.840 $x_dp $track(dp)
     drop_via $x_dp $track(dp) m2 m3
@@ -348,7 +323,7 @@ proc buffer_draw {} {
     paint_wire m2 [sd_x mc1 0] $dn_track $x_dn $dn_track 0.30
     drop_via $x_dn $dn_track m2 m3
     set y [buffer_pad_via mnf 0 bottom m2]
-    paint_wire m2 $x_dn $y [buffer_finger_x mnf 0] $y 0.30
+    paint_wire m2 $x_dn $y [finger_x mnf 0] $y 0.30
     drop_via $x_dn $y m2 m3
     paint_wire m3 $x_dn $y $x_dn 33.000
     buffer_strip_via mpd 1 33.000 m3
@@ -359,7 +334,7 @@ proc buffer_draw {} {
     buffer_strip_via pair 19 $track(an) m3
     paint_wire m3 $x_an $track(an) $x_an 37.000
     set y [buffer_pad_via mn3 0 top m2]
-    paint_wire m2 [buffer_finger_x mn3 0] $y $x_an $y 0.30
+    paint_wire m2 [finger_x mn3 0] $y $x_an $y 0.30
     drop_via $x_an $y m2 m3
     drop_via $x_an $an_d m2 m3
     paint_wire m2 [sd_x mpa1 0] $an_d $x_an $an_d 0.30
@@ -378,7 +353,7 @@ proc buffer_draw {} {
     gate_strap mns bottom
     buffer_pad_via mnt 3 bottom m2
     buffer_pad_via mns 1 bottom m2
-    paint_wire m2 [buffer_finger_x mnt 3] $nb_track 47.200 $nb_track 0.30
+    paint_wire m2 [finger_x mnt 3] $nb_track 47.200 $nb_track 0.30
     drop_via 47.200 $nb_track m2 m3
 
     # st: MNT3 drain to the steering pair's sources
@@ -393,7 +368,7 @@ proc buffer_draw {} {
     drop_via $z_msa $z_high m2 m3
     set vr_track [buffer_pad_via msab 1 top m2]
     set x_vr [sd_x mpr 1]
-    paint_wire m2 [buffer_finger_x msab 1] $vr_track $x_vr $vr_track 0.30
+    paint_wire m2 [finger_x msab 1] $vr_track $x_vr $vr_track 0.30
     drop_via $x_vr $vr_track m2 m3
     set qa_track 26.875
     set x_qa [sd_x msab 0]
@@ -406,7 +381,7 @@ proc buffer_draw {} {
     buffer_strip_via mqo 0 26.300 m3
 
     # vr: MVR diode, MSB gate, MPR drain
-    buffer_gate_tie mvr 0 top 0
+    gate_tie mvr 0 top 0
     buffer_strip_via mvr 0 21.500 m3
     paint_wire m3 $x_vr 21.500 $x_vr 27.500
     buffer_strip_via mpr 1 27.500 m3
@@ -417,7 +392,7 @@ proc buffer_draw {} {
     buffer_strip_via mns 1 15.000 m3
     buffer_strip_via mnf 1 20.000 m3
     paint_wire m3 $x_gn 15.000 $x_gn $gn_pads
-    paint_wire m1 [buffer_finger_x mpd 0] [gate_y mpd bottom] [buffer_finger_x mpo 0] [gate_y mpo bottom]
+    paint_wire m1 [finger_x mpd 0] [gate_y mpd bottom] [finger_x mpo 0] [gate_y mpo bottom]
     gate_via mpo bottom 29.600 m2
     paint_wire m2 29.600 $gn_pads $x_gn $gn_pads 0.30
     drop_via $x_gn $gn_pads m2 m3
@@ -440,10 +415,10 @@ proc buffer_draw {} {
     # qa: MSA drain, MQD diode, MQO gate
     buffer_strip_via mqd 0 $qa_track m2
     buffer_strip_via mqd 2 $qa_track m2
-    buffer_gate_tie mqd 0 top 0
-    buffer_gate_tie mqd 1 top 2
+    gate_tie mqd 0 top 0
+    gate_tie mqd 1 top 2
     buffer_pad_via mqo 0 top m2
-    paint_wire m2 $x_qa $qa_track [buffer_finger_x mqo 0] $qa_track 0.30
+    paint_wire m2 $x_qa $qa_track [finger_x mqo 0] $qa_track 0.30
 
     # vdd: sources along one track, MNF's drain, up to the well's bar
     set vdd_track 28.400
@@ -472,7 +447,7 @@ proc buffer_draw {} {
     gate_via mpa2 top 40.000 m2
     gate_via mpa1 bottom 40.000 m2
     gate_via mpa1 top 44.000 m2
-    paint_wire m2 [buffer_finger_x mpr 0] $pb_low 40.000 $pb_low 0.30
+    paint_wire m2 [finger_x mpr 0] $pb_low 40.000 $pb_low 0.30
     paint_wire m2 40.000 $pb_low 40.000 $pb_high 0.30
     paint_wire m2 44.000 $pb_pin 47.200 $pb_pin 0.30
     drop_via 47.200 $pb_pin m2 m3

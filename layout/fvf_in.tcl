@@ -156,27 +156,8 @@ proc fvf_in_draw {} {
     tap_ring ntap [expr {$nw_x0 + $ring_in}] [expr {$nw_y0 + $ring_in}] \
         [expr {$nw_x1 - $ring_in}] [expr {$nw_y1 - $ring_in}]
 
-    set pw [list [expr {$x_m1 - $pw_half_x}] [expr {$y_m1 - $pw_half_y}] \
-        [expr {$x_m1 + $pw_half_x}] [expr {$y_m1 + $pw_half_y}]]
-    paint_rect dnwell [expr {$x_m1 - $dn_half_x}] [expr {$y_m1 - $dn_half_y}] \
-        [expr {$x_m1 + $dn_half_x}] [expr {$y_m1 + $dn_half_y}]
-    foreach {a b c d} [list \
-        [expr {$x_m1 - $nr_half_x}] [expr {$y_m1 - $nr_half_y}] [expr {$x_m1 + $nr_half_x}] [lindex $pw 1] \
-        [expr {$x_m1 - $nr_half_x}] [lindex $pw 3] [expr {$x_m1 + $nr_half_x}] [expr {$y_m1 + $nr_half_y}] \
-        [expr {$x_m1 - $nr_half_x}] [lindex $pw 1] [lindex $pw 0] [lindex $pw 3] \
-        [lindex $pw 2] [lindex $pw 1] [expr {$x_m1 + $nr_half_x}] [lindex $pw 3]] {
-        paint_rect nwell $a $b $c $d
-    }
-    set ntap_half_x [expr {($nr_half_x + $pw_half_x) / 2.0 + $ring_w / 2.0}]
-    set ntap_half_y [expr {($nr_half_y + $pw_half_y) / 2.0 + $ring_w / 2.0}]
-    tap_ring ntap [expr {$x_m1 - $ntap_half_x}] [expr {$y_m1 - $ntap_half_y}] \
-        [expr {$x_m1 + $ntap_half_x}] [expr {$y_m1 + $ntap_half_y}]
-    tap_ring ptap [expr {$x_m1 - $tap_half_x}] [expr {$y_m1 - $tap_half_y}] \
-        [expr {$x_m1 + $tap_half_x}] [expr {$y_m1 + $tap_half_y}]
-    # The p-well to deep n-well junction is not extracted; the schematic
-    # carries it as a diode of this area and perimeter.
-    puts [format "fvf_in p-well: area %.2f um2, perimeter %.2f um" \
-        [expr {4 * $pw_half_x * $pw_half_y}] [expr {4 * ($pw_half_x + $pw_half_y)}]]
+    lassign [isolated_pwell fvf_in $x_m1 $y_m1 $pw_half_x $pw_half_y $dn_half_x $dn_half_y \
+        $nr_half_x $nr_half_y $tap_half_x $tap_half_y $ring_w] ntap_half_x ntap_half_y
 
     # ring centre lines
     set ring_left [expr {$ring_w / 2.0}]

@@ -310,3 +310,57 @@ proc drc_count {} {
     drc off
     return $count
 }
+
+# ---- finger helpers ------------------------------------------------------------
+
+# centre of gate finger i, between strips i and i + 1
+proc finger_x {name i} {
+    set pitch [expr {[dict get $::device_info($name) l] + $::sd_pitch}]
+    return [on_grid [expr {[sd_x $name $i] + $pitch / 2.0}]]
+}
+
+# metal1 from the gate pad of finger i to its neighbouring strip k
+proc gate_tie {name i side k} {
+    set half [expr {[dict get $::device_info($name) l] / 2.0 - 0.02}]
+    set x [sd_x $name $k]
+    set pad [finger_x $name $i]
+    if {$k == $i} {
+        set x1 [expr {$x - 0.115}]
+        set x2 [expr {$pad - $half + 0.1}]
+    } else {
+        set x1 [expr {$pad + $half - 0.1}]
+        set x2 [expr {$x + 0.115}]
+    }
+    lassign [sd_span $name] low high
+    set y [gate_y $name $side]
+    if {$side eq "top"} {
+        paint_rect m1 $x1 [expr {$high - 0.1}] $x2 [expr {$y + 0.115}]
+    } else {
+        paint_rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$low + 0.1}]
+    }
+}
+
+# ---- isolated p-well -----------------------------------------------------------
+
+# A p-well of half sizes pw_hx, pw_hy around (x, y) inside its deep n-well, the
+# n-well ring and its tap, and a p tap ring inside. Magic extracts no junction
+# between the p-well and the deep n-well, so its size is printed for the
+# netlist that carries it. Returns the half sizes of the n tap ring.
+proc isolated_pwell {label x y pw_hx pw_hy dn_hx dn_hy nr_hx nr_hy tap_hx tap_hy ring_w} {
+    set pw [list [expr {$x - $pw_hx}] [expr {$y - $pw_hy}] [expr {$x + $pw_hx}] [expr {$y + $pw_hy}]]
+    paint_rect dnwell [expr {$x - $dn_hx}] [expr {$y - $dn_hy}] [expr {$x + $dn_hx}] [expr {$y + $dn_hy}]
+    foreach {a b c d} [list \
+        [expr {$x - $nr_hx}] [expr {$y - $nr_hy}] [expr {$x + $nr_hx}] [lindex $pw 1] \
+        [expr {$x - $nr_hx}] [lindex $pw 3] [expr {$x + $nr_hx}] [expr {$y + $nr_hy}] \
+        [expr {$x - $nr_hx}] [lindex $pw 1] [lindex $pw 0] [lindex $pw 3] \
+        [lindex $pw 2] [lindex $pw 1] [expr {$x + $nr_hx}] [lindex $pw 3]] {
+        paint_rect nwell $a $b $c $d
+    }
+    set ntap_hx [expr {($nr_hx + $pw_hx) / 2.0 + $ring_w / 2.0}]
+    set ntap_hy [expr {($nr_hy + $pw_hy) / 2.0 + $ring_w / 2.0}]
+    tap_ring ntap [expr {$x - $ntap_hx}] [expr {$y - $ntap_hy}] [expr {$x + $ntap_hx}] [expr {$y + $ntap_hy}]
+    tap_ring ptap [expr {$x - $tap_hx}] [expr {$y - $tap_hy}] [expr {$x + $tap_hx}] [expr {$y + $tap_hy}]
+    puts [format "%s p-well: area %.2f um2, perimeter %.2f um" $label \
+        [expr {4 * $pw_hx * $pw_hy}] [expr {4 * ($pw_hx + $pw_hy)}]]
+    return [list $ntap_hx $ntap_hy]
+}
