@@ -272,17 +272,6 @@ proc bias_dummy_tie {name side} {
         [expr {$y + ($side eq "top" ? 0.115 : -0.115)}]
 }
 
-# tap bar with metal1 on top
-proc bias_tap_bar {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    paint_rect $diff $x1 $y1 $x2 $y2
-    paint_rect li $x1 $y1 $x2 $y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    set cut [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
-    paint_rect $contact {*}$cut
-    paint_rect mcon {*}$cut
-}
 
 # strip k to a supply on metal2: a via at y on the strip, a metal2 line to
 # y_to, and a via down to metal1 there unless the end lands on a metal2 rail
@@ -368,14 +357,8 @@ proc bias_draw {} {
     # n-well ring, which reaches 0.45 outside
     lassign [bias_extent MN4] m4_w m4_h
     set ring_w 0.41
-    set tap_half_x [expr {$m4_w / 2.0 + 0.6 + $ring_w}]
-    set tap_half_y [expr {$m4_h / 2.0 + 0.6 + $ring_w}]
-    set pw_half_x [expr {$tap_half_x + 0.5}]
-    set pw_half_y [expr {$tap_half_y + 0.5}]
-    set dn_half_x [expr {$pw_half_x + 1.05}]
-    set dn_half_y [expr {$pw_half_y + 1.05}]
-    set nr_half_x [expr {$dn_half_x + 0.45}]
-    set nr_half_y [expr {$dn_half_y + 0.45}]
+    lassign [isolated_pwell_sizes $m4_w $m4_h $ring_w] tap_half_x tap_half_y pw_half_x pw_half_y \
+        dn_half_x dn_half_y nr_half_x nr_half_y
     set x_m4 [on_grid [expr {$iso_left + $nr_half_x}]]
     set y_m4 [on_grid [expr {$iso_bottom + $nr_half_y}]]
     lassign [bias_size MN4] model w l nf
@@ -386,7 +369,7 @@ proc bias_draw {} {
     set height $bias_height
     tap_ring ptap 0 0 $width $height
     foreach y [list $bias_bar_n $bias_bar_bank] {
-        bias_tap_bar ptap 0.41 [expr {$y - 0.205}] [expr {$width - 0.41}] [expr {$y + 0.205}]
+        tap_bar ptap 0.41 [expr {$y - 0.205}] [expr {$width - 0.41}] [expr {$y + 0.205}]
     }
 
     # vss along the bottom on metal1 and metal2

@@ -79,17 +79,6 @@ proc buffer_pad_via {name i side to} {
 }
 
 
-# tap bar with metal1 on top, for rails and wells
-proc buffer_tap_bar {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    paint_rect $diff $x1 $y1 $x2 $y2
-    paint_rect li $x1 $y1 $x2 $y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    set cut [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
-    paint_rect $contact {*}$cut
-    paint_rect mcon {*}$cut
-}
 
 # source/drain strip k joined sideways to a tap bar below at y_bar on metal1
 proc buffer_strip_to_bar {name k side y y_bar} {
@@ -175,10 +164,10 @@ proc buffer_draw {} {
     tap_ring ptap 0 0 $width $height
     paint_rect nwell 1.320 25.000 16.720 36.900
     paint_rect nwell 18.000 25.000 46.300 36.900
-    buffer_tap_bar ntap 1.500 [expr {$bar_wells - 0.205}] 16.500 [expr {$bar_wells + 0.205}]
-    buffer_tap_bar ntap 18.300 [expr {$bar_wells - 0.205}] 46.000 [expr {$bar_wells + 0.205}]
+    tap_bar ntap 1.500 [expr {$bar_wells - 0.205}] 16.500 [expr {$bar_wells + 0.205}]
+    tap_bar ntap 18.300 [expr {$bar_wells - 0.205}] 46.000 [expr {$bar_wells + 0.205}]
     foreach y [list $bar_nmos $bar_arrays] {
-        buffer_tap_bar ptap 0.410 [expr {$y - 0.205}] [expr {$width - 0.41}] [expr {$y + 0.205}]
+        tap_bar ptap 0.410 [expr {$y - 0.205}] [expr {$width - 0.41}] [expr {$y + 0.205}]
     }
 
     # vss along the bottom, vdd along the top, both full width on metal2;

@@ -97,14 +97,8 @@ proc fvf_in_draw {} {
 
     # isolated p-well of the follower: its tap ring, the p-well, the deep
     # n-well 1.05 inside its n-well ring, which reaches 0.45 outside
-    set tap_half_x [expr {$m1_w / 2.0 + 0.6 + $ring_w}]
-    set tap_half_y [expr {$m1_h / 2.0 + 0.6 + $ring_w}]
-    set pw_half_x [expr {$tap_half_x + 0.5}]
-    set pw_half_y [expr {$tap_half_y + 0.5}]
-    set dn_half_x [expr {$pw_half_x + 1.05}]
-    set dn_half_y [expr {$pw_half_y + 1.05}]
-    set nr_half_x [expr {$dn_half_x + 0.45}]
-    set nr_half_y [expr {$dn_half_y + 0.45}]
+    lassign [isolated_pwell_sizes $m1_w $m1_h $ring_w] tap_half_x tap_half_y pw_half_x pw_half_y \
+        dn_half_x dn_half_y nr_half_x nr_half_y
     # The deep n-well keeps 4.5 um from any other n-well.
     set x_m1 [on_grid [expr {$xr0 + $nr_half_x}]]
     set y_m1 [on_grid [expr {$nw_y0 - 4.6 - $dn_half_y}]]

@@ -313,6 +313,18 @@ proc drc_count {} {
 
 # ---- finger helpers ------------------------------------------------------------
 
+# tap bar with metal1 on top, for rails and wells
+proc tap_bar {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "ptap" ? "psc" : "nsc"}]
+    paint_rect $diff $x1 $y1 $x2 $y2
+    paint_rect li $x1 $y1 $x2 $y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+    set cut [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
+    paint_rect $contact {*}$cut
+    paint_rect mcon {*}$cut
+}
+
 # centre of gate finger i, between strips i and i + 1
 proc finger_x {name i} {
     set pitch [expr {[dict get $::device_info($name) l] + $::sd_pitch}]
@@ -341,6 +353,19 @@ proc gate_tie {name i side k} {
 }
 
 # ---- isolated p-well -----------------------------------------------------------
+
+# Half sizes around a device of w by h: its p tap ring, the p-well, the deep
+# n-well 1.05 inside the n-well ring, and that ring, which reaches 0.45 outside.
+proc isolated_pwell_sizes {w h ring_w} {
+    set tap_hx [expr {$w / 2.0 + 0.6 + $ring_w}]
+    set tap_hy [expr {$h / 2.0 + 0.6 + $ring_w}]
+    set pw_hx [expr {$tap_hx + 0.5}]
+    set pw_hy [expr {$tap_hy + 0.5}]
+    set dn_hx [expr {$pw_hx + 1.05}]
+    set dn_hy [expr {$pw_hy + 1.05}]
+    return [list $tap_hx $tap_hy $pw_hx $pw_hy $dn_hx $dn_hy \
+        [expr {$dn_hx + 0.45}] [expr {$dn_hy + 0.45}]]
+}
 
 # A p-well of half sizes pw_hx, pw_hy around (x, y) inside its deep n-well, the
 # n-well ring and its tap, and a p tap ring inside. Magic extracts no junction
