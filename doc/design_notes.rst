@@ -5,9 +5,10 @@ ammnotch design notes
 1. Use
 ======
 
-Each note below is a failure met while the first circuit was built: what was
-seen, its cause and the fix. Figures are from schematic simulations with the
-kit's models and estimated wire loads. Notes that name a corner ran on that
+Each note below is a failure met while the circuit was built, taken over the
+corners and drawn: what was seen, its cause and the fix. Figures are from
+schematic simulations with the kit's models and estimated wire loads, except
+where a note names the extracted core. Notes that name a corner ran on that
 corner's models only.
 
 2. Input followers and z output
