@@ -584,13 +584,17 @@ both cases are listed rather than mended.
 
 On the extracted core the p input reads 30-39 Ohm at 10 kHz and the n input
 4-7 Ohm (core bench), where the schematic gives 13 Ohm for both; at 127.3 kHz
-the two agree with the schematic within 15 Ohm. Between 1 kHz and 30 kHz the
-p impedance rises and the n impedance falls by about the same ratio, as if
-the two loops were coupled through a shared line, but the extracted coupling
-capacitances between the p and n sides and onto the shared lines are a few
-femtofarads and alike on both sides, and the operating points agree within
-12 mV. The cause was not found. The rows on Z_in hold at every corner (39 Ohm
-against 50 Ohm); the crossing at ss, 85 C, 1.62 V reads 53 Ohm.
+the two agree with the schematic within 15 Ohm. The cause is the routing
+channel of core.tcl, where the z track runs beside the vb track: 8.6 fF
+between them. Below the 30 kHz corner of vb's filter, vb is a 500 kOhm node,
+so z's swing moves both followers' gates, with one sign when the p copy moves
+z and the other when the n copy does. Holding z with 1 uF in a scratch copy of
+the core bench gives 14 Ohm at both inputs. Reordering the channel so that z
+runs beside quiet low-impedance tracks gave 13-16 Ohm at both inputs and
+35.8 dB (tt) and 35.9 dB (ff_hot) of supply rejection, but 33.9 dB at ss_cold
+and 0 uA, under the row's 34 dB; a second order gave the same, and 15 mV less
+on vcn did not help. The committed order is kept, with every row met, and the
+coupling stands in signoff/pending.
 
 7. Layout
 =========
