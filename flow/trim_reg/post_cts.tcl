@@ -1,0 +1,12 @@
+# -----------------------------------------------------------------------------
+# post_cts.tcl    Port budgets and timing repair on the built tree
+# -----------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(TRIM_REG_SDC)
+
+repair_timing_helper
+
+source [file join [file dirname [info script]] padding.tcl]
+detailed_placement
+check_placement -verbose
