@@ -2,8 +2,8 @@
 # -----------------------------------------------------------------------------
 # plot_datasheet.py    Datasheet curves from a sign-off run
 # -----------------------------------------------------------------------------
-# Reads the trim and tran runs of a signoff run folder and writes the PNG
-# files that doc/datasheet.rst shows.
+# Reads the trim, tran and model runs of a signoff run folder and writes the
+# PNG files that doc/datasheet.rst shows.
 
 import argparse
 import os
@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -34,7 +35,7 @@ def response_plot(run, out):
     axis.set_ylim(-10, 40)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Trimmed response, 4 uA, schematic", fontsize=9)
+    axis.set_title("Trimmed response, 4 uA, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -57,6 +58,30 @@ def tran_plot(run, out):
     plt.close(figure)
 
 
+def centre_plot(run, out):
+    figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    codes = np.arange(32)
+    for corner in CORNERS:
+        folder = os.path.join(run, "spec", "model", corner)
+        with open(os.path.join(folder, "model.log")) as log:
+            model = model_bench.parse_centres(log.read(), "centre")
+        with open(os.path.join(folder, "model_whole.log")) as log:
+            whole = model_bench.parse_centres(log.read(), "model_whole")
+        line, = axis.plot(codes, [whole[(4e-6, code)]/1e3 for code in codes], linewidth=0.9,
+                          label=f"{corner}, transistors")
+        axis.plot(codes, [model[(4e-6, code)]/1e3 for code in codes], "o", markersize=3,
+                  markerfacecolor="none", color=line.get_color(), label=f"{corner}, model")
+    axis.axhline(127.3, color="grey", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("notch centre (kHz)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Centre against code, 4 uA: model and extracted core", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="plot_datasheet.py")
     parser.add_argument("--run", default="build/signoff/ammnotch", help="signoff run folder")
@@ -68,7 +93,8 @@ def main(argv):
     try:
         response_plot(options.run, os.path.join(options.out, "response.png"))
         tran_plot(options.run, os.path.join(options.out, "tran_tt.png"))
-    except measure.MeasureError as error:
+        centre_plot(options.run, os.path.join(options.out, "centre_code.png"))
+    except (measure.MeasureError, model_bench.ModelBenchError, OSError, KeyError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
     return 0
