@@ -613,3 +613,60 @@ Magic's rules asked for taps closer to the large mirror rows: fvf_in gained
 substrate tap strips under the M2 and M3 row and under MC2 and MS, and zout an
 n-well tap strip between its flip rows.
 
+
+8. Model and trim logic
+=======================
+
+8.1 Copy lag moves the centre with photocurrent
+-----------------------------------------------
+
+At tt the extracted circuit centres code 12 at 128.7 kHz at 0 uA and at
+134.0 kHz at 8 uA (bench model, whole circuit). The p copy lags the n copy by
+0.9 deg at 0 uA and 3.0 deg at 8 uA (core bench), and a lag moves the null up
+by about its size in radians. The model with the lag set to zero centres
+code 12 at 126.8 kHz and 127.0 kHz, so a model that took the path gains as
+real numbers would miss by up to 5.2 %, against the specification's 3 %. The model
+takes the ratio and the lag at each operating point from the core bench and
+lands within 0.26 % at tt over every code at 0, 4 and 8 uA.
+
+8.2 Network bench driven from the code
+--------------------------------------
+
+The notch_block bench drives the switch gates through trim_drv. A model bench
+built the same way would move the model's centres and the transistors'
+together under a slip in the drivers, and could not see it. The model's
+network bench drives the gates from the code bits directly, so the model
+holds the design's intent and a driver slip shows as a centre error (fault
+trim_drv_bits_swapped: 18.0-19.1 % in the sign-off run).
+
+8.3 Model filter order and speed
+--------------------------------
+
+The network and the copy lag first ran as two filters, at 34 us of CPU a
+model step in Icarus. They now run as one fourth-order transfer of the same
+equations, at 7.5 us a step. Padding a lower-order transfer to fourth order
+left a cancelled pole at z = -1 whose state never decayed, so vanishing top
+terms are dropped instead. A 2 s record at the 50 ns step still takes about
+eight minutes, which is why it is a make target.
+
+8.4 Icarus Verilog traps
+------------------------
+
+Icarus 13 can't set a real module parameter at run time, so the model's step
+is fixed when a testbench is compiled (``-Ptb_centre.STEP=...``) and a
+``+step`` that differs stops the run. A task output written to an array
+element with an automatic index is dropped or crashes the simulator, a
+``case`` on strings misbehaves, ``.len()`` on a string array element is
+wrong, and ``design`` is a reserved word. The model's file reader avoids all
+of them. The Icarus 12 in /usr/bin does not compile the model, and the tests
+check for version 13.
+
+8.5 Supply path of the model
+----------------------------
+
+The supply reaches vout at 1 MHz with 13 mV/V at 0 uA, 1.8 mV/V at 4 uA and
+20 mV/V at 8 uA (core bench, tt). At 4 uA two paths of opposite phase
+cancel. The model takes the complex transfer at DC and 1 MHz at each
+operating point and interpolates it linearly in photocurrent. Between DC and
+1 MHz it follows a fitted second-order section, not the circuit, so the
+model's supply rejection is quoted at 1 MHz only.

@@ -93,8 +93,14 @@ The first table lists the faults of the first review.
    * - DR-9
      - A model with real path gains misses the 3 % centre.
      - medium
-     - The model takes the complex p/n ratio from the core bench.
-     - Not built: pending row ``ammnotch:spec:model_centre``.
+     - The model takes the complex p/n ratio (ratio and lag at 127.3 kHz,
+       at 0, 4 and 8 uA) from the core bench, as a first-order lag on the p
+       copy. With the lag set to zero it would miss code 12 by 5.2 % at tt,
+       8 uA (design notes, note 8.1).
+     - Row ``model_centre`` (bench model, every corner, 32 codes at 0, 4 and
+       8 uA): 0.37 % worst, at ff_hot. Fault ``trim_drv_bits_swapped``
+       moves the transistors' centres away from the model's: 18.0-19.1 %
+       over the corners in the sign-off's fault run.
    * - DR-10
      - Separate ngspice sessions per trim code would cost about 26 min.
      - medium

@@ -32,11 +32,15 @@ loads, which is why the sign-off's own table says "on the schematic" for
 every row that includes them. The sign-off run also simulates the mismatch
 samples on the extracted core; the specification asks for the depth row on
 schematic transistors, so `make check` runs it once more there (`make
-mismatch-schematic`, 41.7 dB), and the difference stands in `signoff/pending`. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM
-low). The verdicts of those runs are SIGNOFF OPEN (ammnotch: the model, logic
-and flow rows are not built and stand in `signoff/pending`) and SIGNOFF PASS
-(core).
+mismatch-schematic`, 41.7 dB), and the difference stands in
+`signoff/pending`. The model's row compares the real-number model, with
+parameters from the block benches of the extracted core, with the extracted
+circuit; the logic rows run the trim register in Icarus, and the flow rows
+come from the routed trim register. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C,
+resistors and MIM low). Both runs end in SIGNOFF PASS; the project's own open
+items (a stretch row, a design budget, the corner crossings and a 'tool:'
+row) stand in `signoff/pending`, which CI prints.
 
 | row | value (worst) | limit | where | status | netlist |
 |---|---|---|---|---|---|
@@ -56,9 +60,9 @@ and flow rows are not built and stand in `signoff/pending`) and SIGNOFF PASS
 | stability_fvf_p | 52.8 deg | >= 45 deg | ff_hot | met | extracted core |
 | stability_fvf_n | 66.2 deg | >= 45 deg | ff_hot | met | extracted core |
 | stability_buffer | 74.3 deg | >= 45 deg | tt | met | extracted core |
-| model_centre | not built | <= 3 % | | pending | model |
-| logic_reset, logic_bench | not built | 0 | | pending | logic |
-| flow_violations, flow_setup_slack, flow_hold_slack | not built | 0, >= 0 ns | | pending | flow |
+| model_centre (32 codes, 0, 4 and 8 uA) | 0.37 % | <= 3 % | ff_hot, code 1, 8 uA | met | model against extracted core |
+| logic_reset, logic_bench | 0, 0 failures | 0 | Icarus | met | trim register and model |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 6.19 ns, 0.196 ns | 0, >= 0 ns | slow and fast Liberty, 5 % derate | met | routed trim register |
 | iin_floor (project) | 0.137 V | >= 0.1 V | ff_hot | met | extracted core |
 | iin_floor_mismatch (project, mean less 3 sigma, 30 samples) | 0.125 V | >= 0.1 V | ff_hot | met | extracted core |
 | zin_p_10k, zin_n_10k (project) | 39.0 Ohm | <= 50 Ohm | ff_hot (p) | met | extracted core |
@@ -99,14 +103,19 @@ make check        # tests: netlists, layout, generated files, unit tests and the
 last whole run; needs matplotlib), `make mismatch-schematic` (the depth row
 on schematic transistors), `make crossings` (the shortest bench of each block
 at the corner crossings, outside CI; results in doc/design_notes.rst,
-section 6) and `make buffer-bench` (the buffer's own block bench at tt,
-outside the sign-off).
+section 6), `make buffer-bench` (the buffer's own block bench at tt,
+outside the sign-off), `make logic` and `make flow` (the trim register's
+testbenches, and the stock flow with its figures), `make model-params` (the
+model's parameter files from the block benches at each corner), `make
+long-record` (a 2 s record on the model, about 8 minutes; needs matplotlib)
+and `make depth-split` (the datasheet's split of depth, 30 samples at tt).
 
 ## Tools
 
 ngspice 45, xschem 3.4, Magic 8.3, Netgen 1.5 and KLayout 0.30 (the last two
-through signoff's DRC and LVS), the sky130A kit under `$PDK_ROOT`, signoff,
-GNU make and Python 3 with numpy and pytest.
+through signoff's DRC and LVS), Icarus Verilog 13, OpenROAD with Yosys and the
+OpenROAD flow scripts under `$FLOW_HOME` (sky130hd), the sky130A kit under
+`$PDK_ROOT`, signoff, GNU make and Python 3 with numpy and pytest.
 
 ## Layout of the sources
 
@@ -117,7 +126,11 @@ GNU make and Python 3 with numpy and pytest.
 | `spice/ammnotch.spice` | hand-written top level, with the input followers' well junctions |
 | `layout/` | Magic scripts that draw core: one file a block (bias, fvf_in, zout, buffer), core.tcl assembles them, lib.tcl holds the shared procedures |
 | `benches/` | ngspice decks, one for each bench of the sign-off configuration |
-| `tools/` | measurement code of the post scripts and the saturation margin command, with tests in `tests/` |
+| `tools/` | measurement code of the post scripts and the command benches (saturation margin, model, logic, flow, depth split), with tests in `tests/` |
 | `signoff/` | ammnotch.toml (the whole IP, kind models), core.toml (the drawn core, kind analog), the locked limits and corners, the pending list |
 | `crossings/` | corner crossings for `make crossings`, outside CI |
+| `model/` | real-number model (ammnotch.sv), its parameter files for the three corners (params/, written by `make model-params`) and its testbenches |
+| `rtl/` | trim register (trim_reg.sv) and its Icarus testbenches (tb/) |
+| `flow/` | the stock OpenROAD flow on trim_reg: run_flow.sh, the design's config.mk, SDC and hooks |
+| `split/` | the depth split of the datasheet for `make depth-split`, outside CI |
 | `doc/` | datasheet, design review result, design notes |
