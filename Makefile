@@ -25,7 +25,7 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT         := $(BUILD)/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic logic flow model-params long-record depth-split clean
+.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic logic flow model-params check-model-params long-record depth-split clean
 
 all: netlist
 
@@ -73,6 +73,7 @@ check: netlist layout check-passives
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
 	signoff run signoff/ammnotch.toml
+	$(MAKE) --no-print-directory check-model-params
 	$(MAKE) --no-print-directory mismatch-schematic
 
 # The sign-off run simulates the mismatch samples on the extracted core; the
@@ -122,6 +123,15 @@ depth-split: netlist layout
 	signoff sim split/split.toml depth_split --corner tt --samples 30 \
 	  --out $(BUILD)/depth_split > $(BUILD)/depth_split.txt; \
 	  status=$$?; cat $(BUILD)/depth_split.txt; exit $$status
+
+# The committed parameter files equal the ones that the sign-off run's model
+# bench has just written.
+check-model-params:
+	@for corner in $(MODEL_CORNERS); do \
+	  tail -n +2 model/params/$$corner.txt \
+	    | cmp - $(BUILD)/signoff/ammnotch/spec/model/$$corner/ammnotch_$$corner.txt \
+	    || { echo "model/params/$$corner.txt differs from the sign-off run; make model-params"; exit 1; }; \
+	done; echo "model/params: equal to the sign-off run at $(MODEL_CORNERS)"
 
 # ---- trim register -------------------------------------------------------------
 # Icarus testbenches, and the stock OpenROAD flow with its figures

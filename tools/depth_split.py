@@ -5,8 +5,6 @@
 
 import argparse
 import math
-import os
-import pathlib
 import re
 import subprocess
 import sys
@@ -92,10 +90,7 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     options = parser.parse_args(argv)
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        vdd = model_bench.spice_number(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, corner, vdd = model_bench.signoff_env()
     except KeyError as missing:
         print(f"depth_split: {missing} is not set", file=sys.stderr)
         return 2

@@ -256,6 +256,13 @@ def block_parameters(ngspice, folder, header, netlist):
 
 # ---- main ------------------------------------------------------------------------
 
+def signoff_env():
+    """Models, cells, work folder, corner and supply of a command bench's run."""
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "tt"),
+            spice_number(os.environ["SIGNOFF_VDD"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model_bench.py")
     parser.add_argument("--ngspice", default="ngspice")
@@ -263,10 +270,7 @@ def main(argv=None):
     parser.add_argument("--params-out", help="also copy the parameter file here")
     options = parser.parse_args(argv)
     try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        vdd = spice_number(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, corner, vdd = signoff_env()
     except KeyError as missing:
         print(f"model_bench: {missing} is not set", file=sys.stderr)
         return 2
