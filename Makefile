@@ -117,9 +117,12 @@ long-record:
 	$(PYTHON) scripts/plot_record.py $(BUILD)/record/trace.txt doc/img/long_record.png
 
 # Depth split of the datasheet: the model with one imperfection at a time,
-# from the block benches of each of the 30 mismatch samples at tt
+# from the block benches at tt, nominal and in each of 30 mismatch samples
 depth-split: netlist layout
 	@mkdir -p $(BUILD)
+	signoff sim split/split.toml depth_split --corner tt --samples 0 \
+	  --out $(BUILD)/depth_split_nominal > $(BUILD)/depth_split_nominal.txt; \
+	  status=$$?; cat $(BUILD)/depth_split_nominal.txt; test $$status -eq 0 || exit $$status
 	signoff sim split/split.toml depth_split --corner tt --samples 30 \
 	  --out $(BUILD)/depth_split > $(BUILD)/depth_split.txt; \
 	  status=$$?; cat $(BUILD)/depth_split.txt; exit $$status

@@ -382,7 +382,11 @@ The model ``ammnotch`` (model/ammnotch.sv) has the ports below. It steps at
 a fixed interval, T_STEP (20 ns unless overridden), and reads its parameters
 from a text file, PARAMS or the plusarg ``+ammnotch_params``. The files for
 the three corners are in model/params/, written by ``make model-params`` from
-the block benches of the extracted core.
+the block benches of the extracted core. The values that depend on the
+photocurrent follow its average over TAU_OP (5 ms unless overridden), which
+starts at the first photocurrent. A shorter TAU_OP lets a 2 uA carrier move
+them at 127.3 kHz, which the model's piecewise update turns into a false
+carrier residue.
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +425,7 @@ errors are 0.26 % at tt, 0.24 % at ss_cold and 0.37 % at ff_hot.
 A 2 s record on the model at tt, code 13, stepped at 50 ns, with 4 uA
 carrying a 1 % beat at 1.2 Hz, a 2 uA carrier at 127.3 kHz and 10 mV of
 1 MHz ripple on the supply, gives the figures below (run E, model). The beat
-is read below 3 kHz and the carrier and ripple by lock-in over the last
+is read below 300 Hz and the carrier and ripple by lock-in over the last
 1.8 s.
 
 .. list-table::
@@ -430,11 +434,19 @@ is read below 3 kHz and the carrier and ripple by lock-in over the last
    * - Figure
      - Value
    * - Beat at vout, peak to peak
-     - 2.03 mV
+     - 2.00 mV
    * - Carrier left at vout
-     - 314 uV, -16.2 dB against the beat
+     - 10.4 uV, -45.7 dB against the beat
    * - Ripple left at vout
-     - 18.2 uV, -41.0 dB against the beat
+     - 18.2 uV, -40.8 dB against the beat
+
+The carrier figure is the model's and is optimistic. The model's null at
+tt, code 13, 4 uA leaves 80.1 dB of attenuation at 127.3 kHz (bench
+depth_split, nominal parameters, ``make depth-split``), where the extracted
+circuit's AC response gives 62.7 dB (trim bench, run A) and its time-domain
+bench 53.7 dB (tran bench, run A). The model holds the centre to its limit,
+but its null is deeper than the circuit's, and it does not model the
+carrier's large-signal modulation of the copy lag.
 
 9. Curves
 =========

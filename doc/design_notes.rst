@@ -670,3 +670,17 @@ cancel. The model takes the complex transfer at DC and 1 MHz at each
 operating point and interpolates it linearly in photocurrent. Between DC and
 1 MHz it follows a fitted second-order section, not the circuit, so the
 model's supply rejection is quoted at 1 MHz only.
+
+8.6 Carrier residue from the operating-point update
+---------------------------------------------------
+
+The first 2 s record gave 314 uV of carrier at vout, where the model's own
+linear response at that code gives 9.2 uV. With TAU_OP at 100 us the 2 uA
+carrier rippled the operating-point current by 25 nA, past the 20 nA step at
+which the model recomputes its coefficients, so they switched twice in every
+carrier period and mixed the carrier into vout. TAU_OP is now 5 ms by
+default, which leaves 0.5 nA of ripple, and the operating point starts at the
+first photocurrent so that the long TAU_OP needs no settling. The benches
+that drive no carrier (the centre search and the logic bench) keep 100 us to
+settle faster. A test now holds the record's carrier reading to the linear
+response within 3 %.

@@ -7,7 +7,7 @@
 module ammnotch #(
   parameter real T_STEP = 20e-9,
   parameter string PARAMS = "model/params/tt.txt",
-  parameter real TAU_OP = 100e-6
+  parameter real TAU_OP = 5e-3
 ) (
   input  real        iin,
   input  real        vdd,
@@ -371,8 +371,12 @@ module ammnotch #(
     trim_unknown = 0;
     vout         = vout_zero;
 
+    // The operating point starts at the first photocurrent, so a long TAU_OP
+    // needs no settling.
+    #(T_STEP * 1e9);
+    op_filter.preset(iin);
+
     forever begin
-      #(T_STEP * 1e9);
 
       // operating point
       i_op = op_filter.run(iin);
@@ -397,6 +401,7 @@ module ammnotch #(
       if (v > vdd) v = vdd;
       if (v < 0.0) v = 0.0;
       vout = v;
+      #(T_STEP * 1e9);
     end
   end
 
@@ -497,6 +502,12 @@ module ammnotch_filter #(
     if (order < 3) s2 = 0.0;
     if (order < 2) s1 = 0.0;
     if (order < 1) s0 = 0.0;
+  endtask
+
+  // states of a first-order filter at rest with input x
+  task preset(input real x);
+    if (order != 1) $fatal(1, "ammnotch: %m preset needs a first-order filter");
+    s0 = (1.0 - b0) * x;
   endtask
 
   function real run(input real x);

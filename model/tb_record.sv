@@ -11,14 +11,12 @@ module tb_record;
   localparam real PI          = 3.14159265358979323846;
   localparam real I_DC        = 4e-6;
   localparam real PULSE_SHARE = 0.01;
-  localparam real PULSE_HZ    = 1.2;
   localparam real PULSE_WIDTH = 0.3;
   localparam real CARRIER_A   = 2e-6;
   localparam real CARRIER_HZ  = 127.3e3;
   localparam real RIPPLE_V    = 10e-3;
   localparam real RIPPLE_HZ   = 1e6;
-  localparam real SETTLE      = 0.2;
-  localparam real SLOW_HZ     = 3e3;
+  localparam real SLOW_HZ     = 300.0;
   localparam real TRACE_STEP  = 1e-3;
 
   real        iin, vdd, vout;
@@ -27,16 +25,18 @@ module tb_record;
   ammnotch #(.T_STEP(STEP)) dut (.iin(iin), .vdd(vdd), .trim(trim), .vout(vout));
 
   // ---- photocurrent ----------------------------------------------------------
+  real beat_hz;
+
   // a raised-cosine beat over PULSE_WIDTH of each period, 0 to 1
   function automatic real beat(input real t);
     real phase;
-    phase = t * PULSE_HZ - $floor(t * PULSE_HZ);
+    phase = t * beat_hz - $floor(t * beat_hz);
     return (phase < PULSE_WIDTH) ? 0.5 - 0.5 * $cos(2.0 * PI * phase / PULSE_WIDTH) : 0.0;
   endfunction
 
   // ---- record ------------------------------------------------------------------
 
-  real    record, vdd_dc, t, next_trace;
+  real    record, settle, vdd_dc, t, next_trace;
   real    slow, slow_gain, slow_high, slow_low, fast;
   real    carrier_re, carrier_im, ripple_re, ripple_im;
   real    carrier, ripple, pulse;
@@ -45,6 +45,9 @@ module tb_record;
 
   initial begin
     if (!$value$plusargs("record=%f", record)) record = 2.0;
+    if (!$value$plusargs("settle=%f", settle)) settle = 0.2;
+    if (!$value$plusargs("beat_hz=%f", beat_hz)) beat_hz = 1.2;
+    if (settle >= record) $fatal(1, "tb_record: nothing left to read after %g s of settling", settle);
     if (!$value$plusargs("code=%d", code)) code = 12;
     if (code < 0 || code > 31) $fatal(1, "tb_record: +code=%0d is not a trim code", code);
     trace = 0;
@@ -72,10 +75,10 @@ module tb_record;
       vdd = vdd_dc + RIPPLE_V * $sin(2.0 * PI * RIPPLE_HZ * t);
       #(STEP * 1e9);
 
-      // pulse through a 3 kHz low-pass, carrier and ripple by lock-in on the rest
+      // beat through a 300 Hz low-pass, carrier and ripple by lock-in on the rest
       slow += slow_gain * (vout - slow);
       fast  = vout - slow;
-      if (t >= SETTLE) begin
+      if (t >= settle) begin
         if (slow > slow_high) slow_high = slow;
         if (slow < slow_low)  slow_low  = slow;
         carrier_re += fast * $cos(2.0 * PI * CARRIER_HZ * t);

@@ -26,7 +26,7 @@ def main(argv):
     time, vout, slow = data[:, 0], data[:, 1], data[:, 2]
     figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     axis.plot(time, 1e3*vout, linewidth=0.4, color="0.6", label="vout, sampled every 1 ms")
-    axis.plot(time, 1e3*slow, linewidth=0.9, label="vout below 3 kHz")
+    axis.plot(time, 1e3*slow, linewidth=0.9, label="vout below 300 Hz")
     axis.set_xlabel("time (s)")
     axis.set_ylabel("vout (mV)")
     axis.set_ylim(1e3*np.min(slow[time > 0.2]) - 1.5, 1e3*np.max(slow[time > 0.2]) + 1.5)

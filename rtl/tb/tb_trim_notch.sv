@@ -23,7 +23,8 @@ module tb_trim_notch;
 
   trim_reg register (.clk(clk), .rst_n(rst_n), .load(load), .data(data), .trim(trim));
 
-  ammnotch #(.T_STEP(STEP)) dut (.iin(iin), .vdd(vdd), .trim(trim), .vout(vout));
+  // no carrier here, so a fast operating point saves settling time
+  ammnotch #(.T_STEP(STEP), .TAU_OP(100e-6)) dut (.iin(iin), .vdd(vdd), .trim(trim), .vout(vout));
 
   `include "centre_search.svh"
 

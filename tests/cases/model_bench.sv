@@ -14,7 +14,8 @@ module model_bench;
   real        iin, vdd, vout;
   logic [4:0] trim;
 
-  ammnotch #(.T_STEP(STEP)) dut (.iin(iin), .vdd(vdd), .trim(trim), .vout(vout));
+  // no carrier here, so a fast operating point saves settling time
+  ammnotch #(.T_STEP(STEP), .TAU_OP(100e-6)) dut (.iin(iin), .vdd(vdd), .trim(trim), .vout(vout));
 
   // ===========================================================================
   // Drive and lock-in
