@@ -105,8 +105,8 @@ The first table lists the faults of the first review.
      - Separate ngspice sessions per trim code would cost about 26 min.
      - medium
      - Each search runs inside one session (benches/trim_search.inc).
-     - .ci/run prints its wall time; the whole sign-off took about 2 min on
-       8 cores.
+     - .ci/run prints its wall time: 1064 s on 8 cores for the whole of CI,
+       with the model bench, the logic, the flow and the four faults.
 
 The second table lists the cases of the second reading.
 
