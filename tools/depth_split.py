@@ -5,8 +5,6 @@
 
 import argparse
 import math
-import re
-import subprocess
 import sys
 
 import model_bench
@@ -15,6 +13,7 @@ from model_bench import ModelBenchError
 CODE = 12
 IPD = 4e-6
 F_CARRIER = 127.3e3
+MODEL_TIMEOUT_S = 600
 IDEAL_OP = {"zp_r_ohm": 0.0, "zp_l_h": 0.0, "zn_r_ohm": 0.0, "zn_l_h": 0.0, "pn_ratio": 1.0,
             "pn_lag_deg": 0.0, "sup_dc": 0.0, "sup_re_1m": 0.0, "sup_im_1m": 0.0}
 CORE_PARTS = {"pn": ("pn_ratio", "pn_lag_deg"),
@@ -45,7 +44,7 @@ def core_with(core, keep=()):
     return chosen
 
 
-def variants(core, rs, codes):
+def variants(core, codes):
     return {"unit": (core_with(core), codes),
             "pn": (core_with(core, CORE_PARTS["pn"]), ideal_codes()),
             "zin": (core_with(core, CORE_PARTS["zin"]), ideal_codes()),
@@ -54,12 +53,8 @@ def variants(core, rs, codes):
 
 # ---- model runs ----------------------------------------------------------------------
 
-def model_lines(image, params, *plusargs):
-    run = subprocess.run(["vvp", "-n", str(image), f"+ammnotch_params={params}", *plusargs],
-                         capture_output=True, text=True, timeout=600)
-    if run.returncode != 0 or re.search(r"^(ERROR|FATAL)", run.stdout + run.stderr, re.M | re.I):
-        raise ModelBenchError(f"the model failed on {params.name}:\n{run.stdout[-400:]}{run.stderr[-400:]}")
-    return run.stdout
+def point(image, params, *plusargs):
+    return model_bench.simulate(image, params, *plusargs, timeout=MODEL_TIMEOUT_S)
 
 
 def figure(text, tag, code=CODE):
@@ -98,24 +93,24 @@ def main(argv=None):
         core, rs, codes = model_bench.block_parameters(options.ngspice, folder, header, netlist)
         image = model_bench.build_model(folder, "50e-9")
         depths = {}
-        for name, (core_variant, codes_variant) in variants(core, rs, codes).items():
+        for name, (core_variant, codes_variant) in variants(core, codes).items():
             params = folder / f"split_{name}.txt"
             params.write_text(model_bench.parameters(corner, vdd, core_variant, rs, codes_variant))
-            text = model_lines(image, params, f"+code={CODE}", f"+ipd={IPD}", "+depth")
-            depths[name] = figure(text, "depth")
+            depths[name] = figure(point(image, params, f"+code={CODE}", f"+ipd={IPD}", "+depth"),
+                                  "depth")
 
         # the code a search picks, and an ideal notch that misses the carrier by as much
         params = folder / "split_model.txt"
-        centres = model_bench.parse_centres(model_lines(image, params, f"+ipd={IPD}"), "centre")
+        centres = model_bench.parse_centres(point(image, params, f"+ipd={IPD}"), "centre")
         miss, code = residual({code: hertz for (_, code), hertz in centres.items()})
         trimmed = core_with(core)
         params = folder / "split_trim.txt"
         params.write_text(model_bench.parameters(corner, vdd, trimmed, rs, ideal_codes(miss)))
-        atten_trim = figure(model_lines(image, params, f"+code={CODE}", f"+ipd={IPD}", "+depth"),
+        atten_trim = figure(point(image, params, f"+code={CODE}", f"+ipd={IPD}", "+depth"),
                             "atten")
-        atten_model = figure(model_lines(image, folder / "split_model.txt", f"+code={code}",
-                                         f"+ipd={IPD}", "+depth"), "atten", code)
-    except (ModelBenchError, OSError, subprocess.TimeoutExpired, ValueError) as error:
+        atten_model = figure(point(image, folder / "split_model.txt", f"+code={code}",
+                                   f"+ipd={IPD}", "+depth"), "atten", code)
+    except (ModelBenchError, OSError, ValueError) as error:
         print(f"depth_split: {error}", file=sys.stderr)
         return 1
 

@@ -223,17 +223,23 @@ def build_model(folder, step):
     return image
 
 
-def run_model(folder, params, step):
-    image = build_model(folder, step)
+def simulate(image, params, *plusargs, log=None, timeout=900):
+    """The compiled testbench on one parameter file; its output, or an error."""
     try:
-        run = subprocess.run(["vvp", "-n", str(image), f"+ammnotch_params={params}"],
-                             cwd=folder, capture_output=True, text=True, timeout=900)
+        run = subprocess.run(["vvp", "-n", str(image), f"+ammnotch_params={params}", *plusargs],
+                             cwd=image.parent, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise ModelBenchError("the model's centre search timed out")
-    log = run.stdout + run.stderr
-    (folder / "model.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^(ERROR|FATAL)", log, re.M | re.I):
-        raise ModelBenchError("the model failed; see model.log")
+        raise ModelBenchError(f"the model timed out on {params.name}")
+    text = run.stdout + run.stderr
+    if log:
+        log.write_text(text)
+    if run.returncode != 0 or re.search(r"^(ERROR|FATAL)", text, re.M | re.I):
+        raise ModelBenchError(f"the model failed on {params.name}:\n{text[-400:]}")
+    return run.stdout
+
+
+def run_model(folder, params, step):
+    log = simulate(build_model(folder, step), params, log=folder / "model.log")
     failures = re.findall(r"^centre_failures = (\d+)\s*$", log, re.M)
     if len(failures) != 1:
         raise ModelBenchError("the model printed no centre_failures line")
