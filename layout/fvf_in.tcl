@@ -159,6 +159,7 @@ proc fvf_in_draw {} {
     set ring_top [expr {$height - $ring_w / 2.0}]
     set iso_tap_top [expr {$y_m1 + $tap_half_y - $ring_w / 2.0}]
     set iso_tap_right [expr {$x_m1 + $tap_half_x - $ring_w / 2.0}]
+    set iso_tap_left [expr {$x_m1 - $tap_half_x + $ring_w / 2.0}]
     set iso_ntap_left [expr {$x_m1 - $ntap_half_x + $ring_w / 2.0}]
     set band_tap_top [expr {$nw_y1 - $ring_in - $ring_w / 2.0}]
 
@@ -316,7 +317,7 @@ proc fvf_in_draw {} {
     paint_wire m3 $x_ns $y_ns $x_ns $edge
     paint_wire m3 $x_pa $y_pa $x_pa $edge
 
-    # vdd line also takes RA's far end and the deep n-well tie
+    # vdd line also takes RA's far end
     lassign [res_end RA bottom] x y
     set y_ra_vdd [on_grid [expr {$y + 0.6}]]
     drop_via $x $y_ra_vdd m1 m2
@@ -324,12 +325,12 @@ proc fvf_in_draw {} {
     drop_via $x_vdd $y_ra_vdd m2 m3
     paint_wire m3 $x_vdd $y_ra_vdd $x_vdd $edge
 
-    # The deep n-well and its ring reach vdd through this one segment, so
-    # that the tie can move to another net.
+    # The deep n-well and its ring are tied to the p-well (in), so the
+    # junction between them carries no bias and no supply ripple.
     set y_tie [on_grid $y_m1]
     drop_via $iso_ntap_left $y_tie m1 m2
-    paint_wire m2 $iso_ntap_left $y_tie $x_vdd $y_tie
-    drop_via $x_vdd $y_tie m2 m3
+    paint_wire m2 $iso_ntap_left $y_tie $iso_tap_left $y_tie
+    drop_via $iso_tap_left $y_tie m1 m2
 
     # ---- ports -------------------------------------------------------------
     set index 1
