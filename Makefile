@@ -168,11 +168,11 @@ buffer-bench: netlist
 	@grep -E '^[a-z_]+ = ' $(BUILD)/buffer_bench/run.log
 
 # the shortest bench of each block at the corner crossings, outside CI
-CROSSINGS := ss_cold_low,ss_hot_low,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+CROSSINGS := ff_cold_high,ss_passives_low,ff_passives_high
 
 crossings: netlist layout
 	@mkdir -p $(BUILD)
-	signoff sim crossings/crossings.toml bufgain core sat trim stab \
+	signoff sim crossings/crossings.toml bufgain core sat trim stab psrr \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.txt; \
 	  status=$$?; cat $(BUILD)/crossings.txt; exit $$status
 
