@@ -80,5 +80,9 @@ foreach current 0 4u 8u
   destroy all
   alterparam inj_n = 0
 end
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+set dc_error_z = z
+.include benches/dc_error.inc
 .endc
 .end

@@ -8,9 +8,9 @@ ammnotch untrimmed depth bench
 
 xdut  iin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd 0  ammnotch
 
-.param code = 12
+.param code = 12 ipd = 4u
 vsupply   supply  0   {vdd}
-ipd       iin     0   dc 4u ac 1
+ipd       iin     0   dc {ipd} ac 1
 
 .control
 set num_threads=1
@@ -42,5 +42,9 @@ let depth_db = 20*log10($depth_pass_value/depth_min)
 let f0_khz = depth_f0/1e3
 echo depth_db = $&depth_db
 echo f0_khz = $&f0_khz
+destroy all
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

@@ -11,8 +11,9 @@ ammnotch supply current bench
 xdut  iin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd 0  ammnotch
 
 * supply ramp and photocurrent step
-vsupply   supply  0   pwl(0 0 10u {vdd})
-ipd       iin     0   pwl(0 0 100u 0 101u 8u)
+.param ipd = 0
+vsupply   supply  0   dc {vdd} pwl(0 0 10u {vdd})
+ipd       iin     0   dc {ipd} pwl(0 0 100u 0 101u 8u)
 
 .control
 set num_threads=1
@@ -26,5 +27,9 @@ meas tran iin_low min v(iin) from=20u to=200u
 echo idd_ua = $&idd_idle
 echo idd_ua = $&idd_full
 echo iin_min_v = $&iin_low
+destroy all
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

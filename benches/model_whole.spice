@@ -36,5 +36,8 @@ foreach current 0 4u 8u
     let whole_index = whole_index + 1
   end
 end
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

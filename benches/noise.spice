@@ -28,5 +28,8 @@ foreach current 0 8u
 end
 * ---- photodiode node at full scale ---------------------------------------------
 .include benches/iin_full_scale.inc
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

@@ -52,6 +52,10 @@ end
 * ---- photodiode node at full scale ---------------------------------------------
 .include benches/iin_full_scale.inc
 
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+set dc_error_z = z
+.include benches/dc_error.inc
+
 * ---- buffer over its input range, 25 mV steps --------------------------------------
 alterparam ipd = 0
 alterparam inj_n = 0

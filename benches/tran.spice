@@ -28,5 +28,9 @@ set wr_vecnames
 wrdata tran.dat v(vout) v(iin)
 meas tran vout_idle avg v(vout) from=190u to=198u
 echo vout_idle_v = $&vout_idle
+destroy all
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

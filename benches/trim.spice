@@ -37,5 +37,8 @@ destroy all
 
 * ---- photodiode node at full scale ---------------------------------------------
 .include benches/iin_full_scale.inc
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end

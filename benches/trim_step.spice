@@ -17,5 +17,8 @@ ipd       iin     0   dc {ipd} ac 1
 set num_threads=1
 set step_currents = ( 0 4u 8u )
 .include benches/trim_step.inc
+
+* ---- output against vref - R_z I_pd, 0 and 8 uA ---------------------------------
+.include benches/dc_error.inc
 .endc
 .end
