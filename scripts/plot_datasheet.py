@@ -6,42 +6,64 @@
 # PNG files that doc/datasheet.rst shows.
 
 import argparse
+import math
 import os
 import sys
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+# corners as the datasheet's operating conditions name them
+CORNERS = {
+    "tt":      "tt (tt, 1.80 V)",
+    "ss_cold": "ss_cold (ss, 1.62 V)",
+    "ff_hot":  "ff_hot (ff, 1.98 V)",
+}
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def axis_floor_db(curves, step=10.0):
+    """Grid line at or below the deepest point of every curve, so that the notch shows."""
+    if not curves:
+        raise measure.MeasureError("no response curve")
+    deepest = min(float(np.min(measure._finite("response", curve))) for curve in curves)
+    return step * math.floor(deepest / step)
 
 
 def response_plot(run, out):
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
-    for corner in CORNERS:
+    curves = []
+    for corner, label in CORNERS.items():
         path = os.path.join(run, "spec", "trim", f"{corner}_temp_27", "response.dat")
         data = measure.read_wrdata(path, ["v(vout)"])
         freq = data["frequency"]
         gain = np.abs(data["v(vout)"]) / 1e3
-        axis.semilogx(freq, 20 * np.log10(gain), label=f"{corner}, 27 C")
+        curves.append(20 * np.log10(gain))
+        axis.semilogx(freq, curves[-1], label=label)
     axis.axvline(127.3e3, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("transresistance (dB re 1 kOhm)")
-    axis.set_ylim(-10, 40)
+    axis.set_ylim(axis_floor_db(curves), 40)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Trimmed response, 4 uA, extracted core", fontsize=9)
+    axis.set_title("Trimmed response, 4 uA, 27 C, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
 
 def tran_plot(run, out):
+    plt = pyplot()
     path = os.path.join(run, "spec", "tran", "tt", "tran.dat")
     data = measure.read_wrdata(path, ["v(vout)", "v(iin)"])
     time = data["time"] * 1e6
@@ -59,18 +81,19 @@ def tran_plot(run, out):
 
 
 def centre_plot(run, out):
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     codes = np.arange(32)
-    for corner in CORNERS:
+    for corner, label in CORNERS.items():
         folder = os.path.join(run, "spec", "model", corner)
         with open(os.path.join(folder, "model.log")) as log:
             model = model_bench.parse_centres(log.read(), "centre")
         with open(os.path.join(folder, "model_whole.log")) as log:
             whole = model_bench.parse_centres(log.read(), "model_whole")
         line, = axis.plot(codes, [whole[(4e-6, code)]/1e3 for code in codes], linewidth=0.9,
-                          label=f"{corner}, transistors")
+                          label=f"{label}, transistors")
         axis.plot(codes, [model[(4e-6, code)]/1e3 for code in codes], "o", markersize=3,
-                  markerfacecolor="none", color=line.get_color(), label=f"{corner}, model")
+                  markerfacecolor="none", color=line.get_color(), label=f"{label}, model")
     axis.axhline(127.3, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("trim code")
     axis.set_ylabel("notch centre (kHz)")
