@@ -25,16 +25,27 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT         := $(BUILD)/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic logic flow model-params check-model-params long-record depth-split clean
+.PHONY: all kit netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic logic flow model-params check-model-params long-record depth-split clean
+
+# a recipe that fails leaves no half-written target behind
+.DELETE_ON_ERROR:
 
 all: netlist
 
 # ---- netlists ------------------------------------------------------------------
 netlist: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice)
 
+# Check the kit before xschem runs: xschem/xschemrc sources the kit's own, and
+# without it xschem can still write a netlist with every kit symbol missing.
+KIT_XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+kit:
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "no kit $(PDK) under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@test -f $(KIT_XSCHEMRC) || { echo "no xschemrc in the kit: $(KIT_XSCHEMRC)"; exit 1; }
+
 # xschem exits 1 with no netlist where HOME has no .xschem, and runs started
 # together need the undo setting.
-$(NETLIST)/%.spice: xschem/%.sch $(XSCHEM_DEPS)
+$(NETLIST)/%.spice: xschem/%.sch $(XSCHEM_DEPS) | kit
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile xschem/xschemrc -o $(NETLIST) $< > $(BUILD)/xschem_$*.log 2>&1
