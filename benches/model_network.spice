@@ -6,7 +6,7 @@ ammnotch network bench for the model
 * so the figures are the network's own and follow the code as the design
 * intends it (bit high puts its segment in). p and n are held at the core's
 * input levels, which set the switches' on-resistance. Each code is read at
-* the centre that the trim law gives it, 127.3 kHz/(0.76 + 0.02 code).
+* the centre that the trim law gives it, 127.3 kHz/(0.77 + 0.02 code).
 
 * ---- trim code and input levels ---------------------------------------------
 .param code = 12
@@ -42,7 +42,7 @@ let index = 0
 while index < 32
   alterparam code = $&index
   reset
-  let network_f = 127.3k/(0.76 + 0.02*index)
+  let network_f = 127.3k/(0.77 + 0.02*index)
   ac lin 1 $&network_f $&network_f
   let network_yp = i(vp)/v(xdut.x)
   let network_zs = v(xdut.x)/i(vn)

@@ -337,9 +337,10 @@ reported, not bound.
 7. Trim and trim register
 =========================
 
-R1 and R2 scale by k(code) = 0.76 + 0.02 code. R1 is 38 kOhm fixed plus
-segments of 1, 2, 4, 8 and 16 kOhm that are in while their bit is 1. R2 is
-two copies of the R1 string in parallel. The code is chosen once at 27 C, as
+R1 and R2 scale by k(code) = 0.77 + 0.02 code. R1 is 38.5 kOhm fixed plus
+segments of 1, 2, 4, 8 and 16 kOhm that are in while their bit is 1, so
+50 kOhm lies half a code below the nominal code 12. R2 is two copies of the
+R1 string in parallel. The code is chosen once at 27 C, as
 the code of deepest attenuation at 127.3 kHz at 4 uA.
 
 The register ``trim_reg`` (rtl/trim_reg.sv) holds the code on the SoC's

@@ -25,6 +25,17 @@ MIM_AREA_FF_UM2 = 2.0
 MIM_EDGE_BIAS_UM = 0.15
 MIM_MISMATCH = 0.0047
 
+# ps2dn model card (nominal), deep n-well to substrate, fF/um2 and fF/um at zero bias
+# ngspice applies the card's cjsw at 1000 times its stated value per um of perim; these are
+# the figures that ngspice simulates, checked by an AC run of the kit's diode at 0.7 V.
+DNW_AREA_FF_UM2 = 7.743e-2
+DNW_AREA_GRADING = 0.49
+DNW_AREA_BUILT_IN_V = 0.5348
+DNW_EDGE_FF_UM = 0.81664
+DNW_EDGE_GRADING = 0.20024
+DNW_EDGE_BUILT_IN_V = 0.5348
+DNW_REVERSE_V = 0.7
+
 # magic extraction table (nominal), aF/um2 and aF/um to substrate
 METAL1_AREA = 25.78
 METAL1_FRINGE = 40.57
@@ -39,8 +50,9 @@ METAL3_SPACING_UM = 1.34
 
 # ---- design -------------------------------------------------------------------------------
 UNIT_OHM = 2000.0
-# (units in series, copies in parallel)
-FIXED_SEGMENTS = [(19, 1)]
+# (units in series, copies in parallel); the quarter unit puts 50 kOhm half a code below the
+# nominal code, so the trim range is centred on the corners' searched codes
+FIXED_SEGMENTS = [(19, 1), (1, 4)]
 # bit: (units in series, copies in parallel), from the far end towards the virtual ground
 SEGMENTS = [(4, (8, 1)), (3, (4, 1)), (2, (2, 1)), (1, (1, 1)), (0, (1, 2))]
 SOURCE_SEGMENTS = [(1, 1), (1, 1), (1, 2)]
@@ -179,10 +191,16 @@ def well(units):
     return length * height, 2 * (length + height)
 
 
-def well_diode(name, node, units):
+def junction_ff(area, perimeter, reverse=DNW_REVERSE_V):
+    """Deep n-well to substrate junction capacitance at a reverse bias."""
+    bottom = DNW_AREA_FF_UM2 * area / (1 + reverse / DNW_AREA_BUILT_IN_V) ** DNW_AREA_GRADING
+    edge = DNW_EDGE_FF_UM * perimeter / (1 + reverse / DNW_EDGE_BUILT_IN_V) ** DNW_EDGE_GRADING
+    return bottom + edge
+
+
+def well_junction(name, node, units):
     area, perimeter = well(units)
-    return [name, "vss", node, "sky130_fd_pr__model__parasitic__diode_ps2dn",
-            f"area={number(area, 4)}", f"perim={number(perimeter, 4)}"]
+    return load(name, node, junction_ff(area, perimeter))
 
 
 def load(name, node, value_ff):
@@ -281,8 +299,9 @@ def notch_rc(units):
         f"* Unit MIM {number(units.cap_side)} um square, {units.cap_ff / 1000:.3f} pF, "
         f"{100 * units.cap_sigma:.3f} % (1 sigma).",
         "*",
-        f"* R1 is {fixed_ohm() / 1000:g} kOhm fixed plus binary segments of 1-16 kOhm, "
-        f"so code {NOMINAL_CODE} gives 50 kOhm.",
+        f"* R1 is {fixed_ohm() / 1000:g} kOhm fixed plus binary segments of 1-16 kOhm, so code "
+        f"{NOMINAL_CODE} gives",
+        f"* {(fixed_ohm() + NOMINAL_CODE * UNIT_OHM / 2) / 1000:g} kOhm and 50 kOhm lies half a code below it.",
         "*",
         "* A switch shorts its segment while its gate is high. It is made of unit NMOS in parallel,",
         f"* w = {number(SWITCH_UNIT['w'])} um each, one across the 16 kOhm segment and 16 across the "
@@ -335,7 +354,7 @@ def notch_rc(units):
             lines += ["", f"* bit {bit}, {segment_ohm(shape) / 1000:g} kOhm"]
             lines += table([switch(f"{switch_name}_{bit}_{unit + 1:02d}", far, f"g{bit}", near, near)
                             for unit in range(count)])
-            wells.append(well_diode(f"XDW{switch_name[3:]}_{bit}", near, count))
+            wells.append(well_junction(f"CDW{switch_name[3:]}_{bit}", near, count))
             taps += [node for node in (near, far) if node != end]
 
     lines += ruled("balancing dummies, channel and well at p")
@@ -345,11 +364,13 @@ def notch_rc(units):
         rows += [switch(f"XDUM_{bit}_{unit + 1:02d}", "p", f"g{bit}", "p", "p")
                  for unit in range(switch_units(shape))]
     lines += table(rows)
-    wells.append(well_diode("XDWDUM", "p", sum(switch_units(shape) for _, shape in SEGMENTS)))
+    wells.append(well_junction("CDWDUM", "p", sum(switch_units(shape) for _, shape in SEGMENTS)))
 
     lines += ruled("switch wells, deep n-well to substrate")
     lines += ["* Each deep n-well is tied to its own p-well, so the p-well junction carries no bias and",
-              "* only the deep n-well's junction to the substrate is left."]
+              "* only the deep n-well's junction to the substrate is left. It stands as its capacitance",
+              f"* at {number(DNW_REVERSE_V)} V reverse bias, because the kit's diode on these nodes can leave ngspice",
+              "* at a false operating point, and reverse-biased only its capacitance matters."]
     lines += table(wells)
 
     lines += ruled("C1, bottom plates at p")

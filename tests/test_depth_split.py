@@ -26,7 +26,7 @@ def test_ideal_codes_meet_the_notch_condition_and_the_trim_law():
         r1 = 1/g1
         assert r1*c2 == pytest.approx(r1*c1 + r2*c2)
         centre = 1/(2*math.pi*math.sqrt(r1*r2*c1*c2))
-        assert centre == pytest.approx(127.32e3/(0.76 + 0.02*code), rel=1e-3)
+        assert centre == pytest.approx(127.32e3/(0.77 + 0.02*code), rel=1e-3)
 
 
 def test_shift_moves_every_centre_up_by_its_share():

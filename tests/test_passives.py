@@ -16,7 +16,7 @@ OUTPUTS = ("notch_rc.spice", "rz.spice")
 RESISTOR = "sky130_fd_pr__res_high_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 SWITCH = "sky130_fd_pr__nfet_01v8"
-WELL = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+JUNCTION_MODELS = ("sky130_fd_pr__model__parasitic__diode_ps2dn", "sky130_fd_pr__model__parasitic__diode_pw2dn")
 STRINGS = (("r1", "x"), ("r2a", "m"), ("r2b", "m"))
 
 
@@ -44,6 +44,24 @@ def devices(path, name):
             split = next(index for index, word in enumerate(words) if "=" in word)
             params = dict(word.lower().split("=") for word in words[split:])
             found.append((words[0], words[1:split - 1], words[split - 1], params))
+    return found
+
+
+def capacitors(path, name):
+    """Plain capacitors of one .subckt as (name, first node, second node, value in fF)."""
+    found = []
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Cc":
+            assert words[3].endswith("f"), line
+            found.append((words[0], words[1], words[2], float(words[3][:-1])))
     return found
 
 
@@ -131,13 +149,16 @@ def test_trim_law(code):
     r1 = resistance(resistors, shorts, "x", "p")
     r2 = resistance(resistors, shorts, "m", "n")
     unit = Fraction(2000)
-    assert r1 * unit == 50000 * (Fraction(76, 100) + Fraction(2, 100) * code)
+    assert r1 * unit == 50000 * (Fraction(77, 100) + Fraction(2, 100) * code)
     assert r1 == 2 * r2
 
 
-def test_nominal_code_gives_fifty_kilohm(script):
-    resistors, shorts = network(script.NOMINAL_CODE)
-    assert resistance(resistors, shorts, "x", "p") * 2000 == 50000
+def test_fifty_kilohm_half_a_code_below_nominal(script):
+    code = script.NOMINAL_CODE
+    nominal = resistance(*network(code), "x", "p") * 2000
+    below = resistance(*network(code - 1), "x", "p") * 2000
+    assert nominal == 50500
+    assert (nominal + below) / 2 == 50000
 
 
 def test_trim_law_sees_an_open_switch():
@@ -195,19 +216,41 @@ def test_switches_keep_one_share_of_their_segment():
 
 
 def test_one_switch_size_body_at_the_string_start_in_its_own_well():
-    diodes = {nodes[1]: nodes[0] for _, nodes, model, _ in devices(ROOT / "spice" / "notch_rc.spice", "notch_rc")
-              if model == WELL}
+    wells = {first: second for name, first, second, _ in capacitors(ROOT / "spice" / "notch_rc.spice", "notch_rc")
+             if name.startswith("CDW")}
     sizes = set()
     for name, (drain, _, source, body), params in switches():
         sizes.add((params["w"], params["l"], params["nf"]))
         assert "m" not in params and "mult" not in params
-        assert body == source and diodes.get(body) == "vss", name
+        assert body == source and wells.get(body) == "vss", name
         if drain != source:
             start, resistors = string_of(source)
             assert resistance(resistors, [], start, source) < resistance(resistors, [], start, drain), name
         else:
             assert drain == "p", name
     assert len(sizes) == 1
+
+
+# ---- well junctions -------------------------------------------------------------------------
+
+def test_no_junction_diode_in_the_network():
+    for path, name in ((ROOT / "spice" / "notch_rc.spice", "notch_rc"), (ROOT / "spice" / "rz.spice", "rz")):
+        assert not [device for device in devices(path, name) if device[2] in JUNCTION_MODELS]
+
+
+def test_junction_capacitance_against_the_kit(script):
+    # AC runs of the kit's ps2dn at 0.7 V reverse, tt: 18.50 fF for 360 um2 alone, 76.51 fF with 84 um
+    assert script.junction_ff(360, 0) == pytest.approx(18.50, rel=0.005)
+    assert script.junction_ff(360, 84) == pytest.approx(76.51, rel=0.005)
+    assert script.junction_ff(360, 84, reverse=1.5) < script.junction_ff(360, 84) < script.junction_ff(360, 84, reverse=0)
+
+
+def test_largest_well_written_at_its_capacitance(script):
+    values = {name: value for name, _, _, value in capacitors(ROOT / "spice" / "notch_rc.spice", "notch_rc")}
+    area, perimeter = script.well(16)
+    assert (area, perimeter) == (360, 84)
+    for name in ("CDW1_0", "CDW2A_0", "CDW2B_0"):
+        assert values[name] == pytest.approx(76.5, abs=0.05)
 
 
 def test_dummies_match_each_bit_of_one_string():

@@ -23,11 +23,11 @@ CORE_PARTS = {"pn": ("pn_ratio", "pn_lag_deg"),
 # ---- parameter sets ----------------------------------------------------------------
 
 def ideal_codes(shift=0.0):
-    """R1 = 50k k, R2 = 25k k, C1 = 25p, C2 = 50p, k = 0.76 + 0.02 code; the
+    """R1 = 50k k, R2 = 25k k, C1 = 25p, C2 = 50p, k = 0.77 + 0.02 code; the
     capacitors scaled so that every centre moves up by the share shift."""
     codes = {}
     for code in model_bench.CODES:
-        k = 0.76 + 0.02*code
+        k = 0.77 + 0.02*code
         scale = 1/(1 + shift)
         codes[code] = [1/(50e3*k), 25e-12*scale, 25e3*k, 50e-12*scale]
     return codes
