@@ -25,7 +25,7 @@ MAGICRC        := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT         := $(BUILD)/layout
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all kit netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings mismatch-schematic logic flow model-params check-model-params long-record depth-split clean
+.PHONY: all kit netlist passives check-passives test check signoff sim typical plots buffer-bench layout layout-png crossings schematic-rows mismatch-schematic logic flow model-params check-model-params long-record depth-split clean
 
 # a recipe that fails leaves no half-written target behind
 .DELETE_ON_ERROR:
@@ -85,18 +85,29 @@ check: netlist layout check-passives
 	signoff run signoff/core.toml
 	signoff run signoff/ammnotch.toml
 	$(MAKE) --no-print-directory check-model-params
-	$(MAKE) --no-print-directory mismatch-schematic
+	$(MAKE) --no-print-directory schematic-rows
 
-# The sign-off run simulates the mismatch samples on the extracted core; the
-# specification asks for schematic transistors, so the depth row is run once
+# The sign-off run simulates every row on the extracted core once core has a
+# layout key. The specification asks for the depth row (mismatch at tt) and
+# the noise row (every corner) on schematic transistors, so both run once
 # more on them here.
-mismatch-schematic: netlist
+ALL_CORNERS := tt,ss_cold,ss_hot_low,ff_hot,ff_hot_low
+
+schematic-rows: netlist
 	@mkdir -p $(BUILD)
 	signoff sim signoff/ammnotch.toml depth --corner tt --schematic \
-	  --out $(BUILD)/mismatch_schematic > $(BUILD)/mismatch_schematic.txt; \
-	  status=$$?; cat $(BUILD)/mismatch_schematic.txt; test $$status -eq 0 || exit $$status
-	@grep -q '^row depth_untrimmed_mismatch, met on the schematic' $(BUILD)/mismatch_schematic.txt \
+	  --out $(BUILD)/schematic_depth > $(BUILD)/schematic_depth.txt; \
+	  status=$$?; cat $(BUILD)/schematic_depth.txt; test $$status -eq 0 || exit $$status
+	@grep -q '^row depth_untrimmed_mismatch, met on the schematic' $(BUILD)/schematic_depth.txt \
 	  || { echo "depth_untrimmed_mismatch not met on schematic transistors"; exit 1; }
+	signoff sim signoff/ammnotch.toml noise --corner $(ALL_CORNERS) --schematic \
+	  --out $(BUILD)/schematic_noise > $(BUILD)/schematic_noise.txt; \
+	  status=$$?; cat $(BUILD)/schematic_noise.txt; test $$status -eq 0 || exit $$status
+	@grep -q '^row noise, met on the schematic' $(BUILD)/schematic_noise.txt \
+	  || { echo "noise not met on schematic transistors"; exit 1; }
+
+# former name, when it ran the depth row alone
+mismatch-schematic: schematic-rows
 
 # ---- model -----------------------------------------------------------------------
 # Parameter files of the model at each corner, from its block benches on the

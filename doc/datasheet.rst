@@ -117,8 +117,9 @@ drivers are schematics with estimated wire loads.
      - ``signoff run signoff/core.toml``
      - DRC, LVS and the buffer gain row on the drawn core
    * - C
-     - ``make mismatch-schematic``
-     - the depth row on schematic transistors, 30 samples
+     - ``make schematic-rows``
+     - the depth row (30 samples at tt) and the noise row (every corner) on
+       schematic transistors
    * - D
      - ``make depth-split``
      - the model with one imperfection at a time, 30 samples at tt

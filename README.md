@@ -30,9 +30,9 @@ and every row of ammnotch.toml runs on its capacitance-only extraction; the
 passive network, R_z and the trim drivers stay schematic with estimated wire
 loads, which is why the sign-off's own table says "on the schematic" for
 every row that includes them. The sign-off run also simulates the mismatch
-samples on the extracted core; the specification asks for the depth row on
-schematic transistors, so `make check` runs it once more there (`make
-mismatch-schematic`, 41.7 dB), and the difference stands in
+samples on the extracted core; the specification asks for the depth row and
+the noise row on schematic transistors, so `make check` runs both once more
+there (`make schematic-rows`; depth 41.7 dB), and the difference stands in
 `signoff/pending`. The model's row compares the real-number model, with
 parameters from the block benches of the extracted core, with the extracted
 circuit; the logic rows run the trim register in Icarus, and the flow rows
@@ -100,8 +100,8 @@ make check        # tests: netlists, layout, generated files, unit tests and the
 `make netlist`, `make layout` (writes build/layout/core.gds with Magic),
 `make layout-png`, `make sim BENCH=noise CORNER=ss_cold`, `make passives`
 (types out the passive cells again), `make plots` (datasheet curves from the
-last whole run; needs matplotlib), `make mismatch-schematic` (the depth row
-on schematic transistors), `make crossings` (the shortest bench of each block
+last whole run; needs matplotlib), `make schematic-rows` (the depth row at
+tt and the noise row at every corner, on schematic transistors), `make crossings` (the shortest bench of each block
 at the corner crossings, outside CI; results in doc/design_notes.rst,
 section 6), `make buffer-bench` (the buffer's own block bench at tt,
 outside the sign-off), `make logic` and `make flow` (the trim register's
