@@ -507,6 +507,17 @@ segment.
 - ``make crossings`` runs the shortest bench of each block (bufgain, core,
   sat, trim, stab) at the crossings of crossings/crossings.toml, outside CI;
   its results are in section 6.
+- At the searched code and 8 uA, tt, the operating point gives vout
+  0.5006 V and 81.9 uA of supply current, in balance with vref - R_z I_pd
+  to 0.23 % of full scale. A transient started from it with 2 ns steps moves
+  to 0.5092 V and 110.9 uA within 10 us and stays there (bench op_hold,
+  extracted core), so ngspice holds two states of the same DC circuit. At
+  ss_hot_low the point holds (0.03 mV, 0.18 %). The kit's junction diodes
+  are the known cause of such states. The switch wells' ps2dn diodes are now
+  written as their capacitance at 0.7 V (76.5 fF for the largest well),
+  which left the tt figures unchanged, so the input followers' pw2dn
+  junctions and the photodiode's pw2nd junction remain to be tried. The
+  rows op_hold_vout and op_hold_supply are missed at tt until then.
 
 6. Corner crossings
 ===================
