@@ -117,8 +117,9 @@ drivers are schematics with estimated wire loads.
      - ``signoff run signoff/core.toml``
      - DRC, LVS and the buffer gain row on the drawn core
    * - C
-     - ``make mismatch-schematic``
-     - the depth row on schematic transistors, 30 samples
+     - ``make schematic-rows``
+     - the depth row (30 samples at tt) and the noise row (every corner) on
+       schematic transistors
    * - D
      - ``make depth-split``
      - the model with one imperfection at a time, 30 samples at tt
@@ -337,9 +338,10 @@ reported, not bound.
 7. Trim and trim register
 =========================
 
-R1 and R2 scale by k(code) = 0.76 + 0.02 code. R1 is 38 kOhm fixed plus
-segments of 1, 2, 4, 8 and 16 kOhm that are in while their bit is 1. R2 is
-two copies of the R1 string in parallel. The code is chosen once at 27 C, as
+R1 and R2 scale by k(code) = 0.77 + 0.02 code. R1 is 38.5 kOhm fixed plus
+segments of 1, 2, 4, 8 and 16 kOhm that are in while their bit is 1, so
+50 kOhm lies half a code below the nominal code 12. R2 is two copies of the
+R1 string in parallel. The code is chosen once at 27 C, as
 the code of deepest attenuation at 127.3 kHz at 4 uA.
 
 The register ``trim_reg`` (rtl/trim_reg.sv) holds the code on the SoC's
