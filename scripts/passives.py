@@ -57,6 +57,8 @@ FIXED_SEGMENTS = [(19, 1), (1, 4)]
 SEGMENTS = [(4, (8, 1)), (3, (4, 1)), (2, (2, 1)), (1, (1, 1)), (0, (1, 2))]
 SOURCE_SEGMENTS = [(1, 1), (1, 1), (1, 2)]
 RZ_UNITS = 25
+# C_z across R_z: unit MIMs of the network, a pole near 320 kHz at z
+CZ_UNITS = 8
 NOMINAL_CODE = 12
 
 # One unit switch bridges the largest segment; a segment of 1/N of its value gets N units.
@@ -426,6 +428,15 @@ def rz(units):
     lines += ruled("R_z, a (vref) to b (z)")
     rows, _ = chain(units, "rz", "XRZ", "a", "b", [(1, 1)] * RZ_UNITS, jumpers)
     lines += table(rows)
+    lines += ruled("C_z, top plates on b (z), bottom plates on a (vref)")
+    lines += [
+        f"* {CZ_UNITS} unit MIMs, {CZ_UNITS * units.cap_ff / 1000:.2f} pF nominal. z carries the difference",
+        "* of the two copies, so supply ripple that the core injects there is filtered",
+        "* before the buffer. The bottom plates sit on vref, which the reference drives.",
+    ]
+    lines += table([units.capacitor(f"XCZ_{index + 1:02d}", "b", "a") for index in range(CZ_UNITS)])
+    lines += ["", "* bottom plates"]
+    lines += table([load(f"CBZ_{index + 1:02d}", "a", units.bottom_plate_ff) for index in range(CZ_UNITS)])
     lines += ruled("wire loads")
     lines += table([load("CW_a", "a", units.end_ff), load("CW_b", "b", units.end_ff)]
                    + [load(f"CW_{node}", node, units.jumper_ff) for node in jumpers])
