@@ -2,8 +2,8 @@ ammnotch core bench for the model
 * ----------------------------------------------------------------------------
 * model_core.spice -- core parameters of the real-number model
 * ----------------------------------------------------------------------------
-* The core sits at its ports with the notch network at the nominal code, its
-* input wells' junctions and R_z, as in the whole circuit. A 0 V source in
+* The core sits at its ports with the notch network at the nominal code and
+* R_z, as in the whole circuit. A 0 V source in
 * each input lead and in the z lead tells the core's own currents from the
 * network's. Every figure is read at 0, 4 and 8 uA.
 
@@ -17,12 +17,6 @@ xrz    vref z 0                                      rz
 vps    p       pc     0
 vns    n       nc     0
 vzs    zc      z      0
-
-* the followers' isolated p-wells, as in spice/ammnotch.spice
-vwp    pc      wellp  0
-vwn    nc      welln  0
-xjp    wellp   vdd    sky130_fd_pr__model__parasitic__diode_pw2dn  area=89.93  perim=40.74
-xjn    welln   vdd    sky130_fd_pr__model__parasitic__diode_pw2dn  area=89.93  perim=40.74
 
 * ---- sources ----------------------------------------------------------------
 .param ipd = 4u pd_ac = 0 inj_p = 0 inj_n = 0 sup_ac = 0 f_ref = 127.3k
