@@ -296,6 +296,23 @@ isolated p-well (48.8 um2), whose deep n-well is tied to its own gate and
 drain vb_r; that junction of about 31 fF sits across a diode-connected device
 that the 11 pF of CVB already holds, and is left out of the netlist.
 
+2.15 Well junctions gave a second DC state
+------------------------------------------
+
+The 0 V sources of note 2.14 only reordered the matrix. At tt, code 13,
+8 uA, a transient started from the operating point moved vout from
+0.5006 V to 0.5092 V and the supply current from 81.9 uA to 113 uA, with
+each well probe carrying about 3 uA in reverse, and 1 MHz ripple then
+reached vout at 0.38 V/V. The followers' deep n-wells are now tied to their
+own p-wells (the input pins) in layout/fvf_in.tcl, as the trim switches'
+wells are, so the p-well to deep n-well junction carries no bias, needs no
+element and injects no supply ripple. The deep n-well's capacitance to the
+substrate, which Magic extracts, now sits on p and n (about 25 fF each, to
+vss). The switch wells of notch_rc are written as their junction
+capacitance. Bench op_hold holds the point to 1e-6 mV at tt and
+ss_hot_low, and every whole-circuit bench prints vout's DC error against
+vref - R_z I_pd (row ``dc_error``, 0.23 % at tt and 0.44 % at ss_hot_low).
+
 3. Output buffer
 ================
 
@@ -507,17 +524,15 @@ segment.
 - ``make crossings`` runs the shortest bench of each block (bufgain, core,
   sat, trim, stab) at the crossings of crossings/crossings.toml, outside CI;
   its results are in section 6.
-- At the searched code and 8 uA, tt, the operating point gives vout
+- At the searched code and 8 uA, tt, the operating point gave vout
   0.5006 V and 81.9 uA of supply current, in balance with vref - R_z I_pd
-  to 0.23 % of full scale. A transient started from it with 2 ns steps moves
-  to 0.5092 V and 110.9 uA within 10 us and stays there (bench op_hold,
-  extracted core), so ngspice holds two states of the same DC circuit. At
-  ss_hot_low the point holds (0.03 mV, 0.18 %). The kit's junction diodes
-  are the known cause of such states. The switch wells' ps2dn diodes are now
-  written as their capacitance at 0.7 V (76.5 fF for the largest well),
-  which left the tt figures unchanged, so the input followers' pw2dn
-  junctions and the photodiode's pw2nd junction remain to be tried. The
-  rows op_hold_vout and op_hold_supply are missed at tt until then.
+  to 0.23 % of full scale, but a transient started from it with 2 ns steps
+  moved to 0.5092 V and 110.9 uA within 10 us and stayed there (bench
+  op_hold, extracted core). Writing the switch wells' ps2dn diodes as their
+  capacitance at 0.7 V (76.5 fF for the largest well) left this unchanged.
+  The followers' pw2dn junctions were the cause: with their deep n-wells
+  tied to the p-wells (note 2.15) the transient holds the point to
+  1e-6 mV and 1e-6 % at tt and ss_hot_low.
 
 6. Corner crossings
 ===================
