@@ -27,6 +27,7 @@ set bias_devices {
     CNS    nfet_01v8    10     10     1
     CNBB   nfet_01v8    10     10     1
     CVN    nfet_01v8    20     10     1
+    CVZ    nfet_01v8    20     10     2
     CNB    nfet_01v8    10     10     1
     CVB    nfet_01v8    70     20     4
     MP2    pfet_01v8     8      3     1
@@ -41,17 +42,20 @@ set bias_devices {
     MP8    pfet_01v8     4      2     1
     CPB    pfet_01v8    20     10     2
     CPA    pfet_01v8    40     10     4
+    CPA2   pfet_01v8    40     10     4
     CPC    pfet_01v8    10     10     1
     CPBB   pfet_01v8    10     10     1
 }
 
 # Rows are bottom-aligned and filled west to east; a number adds space and
-# iso is the isolated p-well of MN4.
+# iso is the isolated p-well of MN4. CVZ sits east of the resistor bank, on
+# a tap bar of its own.
 #        row   bottom    left    gap     devices
 set bias_rows {
     n1      2.000    2.000   1.300   {MN4B MN3 MN9 MN5 MNF 1.5 DN1 MN1 MN2 MNFS MN0A MN0B MN6 MN8 DN2}
     n2     15.200    2.000   1.300   {CNS CNBB CVN CNB CVB iso}
-    p2     82.600    2.000   1.300   {CPB CPA CPC CPBB}
+    n3     64.000  117.000   1.300   {CVZ}
+    p2     82.600    2.000   1.300   {CPB CPA CPC CPBB CPA2}
     p1     95.000    2.000   1.300   {MP2 DP1 MP3 MP5 MP1 MP9 MP4 DP2 MP6 MP8}
 }
 
@@ -99,6 +103,7 @@ set bias_ends {
     rdp     0      top      pr
     rdp     4      bottom   vcp
     rdn     0      bottom   vcn
+    rdn     0      top      vcz
     rdn     7      bottom   br
     rn5     0      bottom   s5
     rn5     5      bottom   vss
@@ -129,6 +134,7 @@ set bias_tracks {
     ra6     58.200
     sf6     59.200
     pr      60.200
+    vcz     61.200
 }
 
 # ---- outline -----------------------------------------------------------------
@@ -136,10 +142,11 @@ set bias_width     141.000
 set bias_height    106.400
 set bias_bar_n      14.000
 set bias_bar_bank   37.100
-set bias_nwell     {1.000 81.000 93.000 105.210}
+set bias_nwell     {1.000 81.000 135.500 105.210}
+set bias_bar_vcz    62.900
 
 # bottom-edge pins in port order
-set bias_pins {iref pb pa ns vb vcn vcp nbb pbb vdd vss}
+set bias_pins {iref pb pa ns vb vcn vcz vcp nbb pbb vdd vss}
 
 # metal3 lines off the device terminals: the mirror gate line to its track,
 # the n-well ring to the vdd track, and the vss pin on the rail
@@ -310,7 +317,7 @@ proc bias_head_y {array side} {
 # ---- drawing -----------------------------------------------------------------
 proc bias_draw {} {
     global bias_rows bias_arrays bias_ends bias_tracks bias_pitch bias_strip
-    global bias_width bias_height bias_bar_n bias_bar_bank bias_nwell
+    global bias_width bias_height bias_bar_n bias_bar_bank bias_bar_vcz bias_nwell
     global bias_bank_left bias_bank_gap bias_bank_bottom bias_bank_top
     global bias_track bias_reach bias_pins bias_lines
 
@@ -371,6 +378,7 @@ proc bias_draw {} {
     foreach y [list $bias_bar_n $bias_bar_bank] {
         tap_bar ptap 0.41 [expr {$y - 0.205}] [expr {$width - 0.41}] [expr {$y + 0.205}]
     }
+    tap_bar ptap 115.000 [expr {$bias_bar_vcz - 0.205}] [expr {$width - 0.41}] [expr {$bias_bar_vcz + 0.205}]
 
     # vss along the bottom on metal1 and metal2
     set vss_rail 0.400
@@ -501,6 +509,17 @@ proc bias_draw {} {
         if {![info exists pin_from($net)]} { set pin_from($net) [list $x $y] }
     }
 
+    # CVZ on its own bar, gate line down to the vcz track and on to its pin
+    set nf [dict get $::device_info(CVZ) nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        bias_supply vss CVZ $k [expr {[bias_yc CVZ] - 2.0}] $bias_bar_vcz
+    }
+    gate_strap CVZ bottom
+    set x [finger_x CVZ 0]
+    set y [gate_via CVZ bottom $x]
+    bias_rise vcz $x $y
+    set pin_from(vcz) [list $x $y]
+
     # mirror gate line up to the iref track
     bias_terminal iref $line(iref) [expr {$y_gate + 0.045}]
 
@@ -563,6 +582,7 @@ proc bias_draw {} {
         CPA    pa     38.000
         CPC    vcp    77.500
         CPBB   pbb    85.000
+        CPA2   pa    112.000
     }
     foreach {name net x} $p_caps {
         set nf [dict get $::device_info($name) nf]

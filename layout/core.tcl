@@ -51,6 +51,7 @@ set tracks {
     pa      0.3
     ns      0.3
     vcn     0.3
+    vcz     0.3
     vcp     0.3
     nbb     0.3
     pbb     0.3
@@ -89,6 +90,7 @@ set row_a_joins {
     zout      cn     cn     up
     zout      z      z      up
     zout      vcn    vcn    up
+    zout      vcz    vcz    up
     zout      vcp    vcp    up
     zout      vdd    vdd    up
     zout      vss    vss    up
@@ -109,7 +111,7 @@ set row_b_joins {
     buffer    nb     nbb    right
     buffer    pb     pbb    right
 }
-foreach net {iref pa ns vb vcn vcp nbb pbb vdd vss} {
+foreach net {iref pa ns vb vcn vcz vcp nbb pbb vdd vss} {
     lappend row_b_joins bias $net $net down
 }
 

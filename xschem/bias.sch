@@ -152,6 +152,16 @@ C {lab_pin.sym} 1680 620 0 0 {name=l72 lab=pa}
 C {lab_pin.sym} 1720 650 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1720 620 0 1 {name=l74 lab=vdd}
 T {3.2 pF to vdd} 1760 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 770 0 0 {name=CPA2 L=10 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 740 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1680 770 0 0 {name=l188 lab=pa}
+C {lab_pin.sym} 1720 800 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1720 770 0 1 {name=l190 lab=vdd}
+T {doubled: behind 500 kOhm, pa must follow vdd at 1 MHz, and} 1760 760 0 0 0.2 0.2 {}
+T {its wiring couplings set the follower path of supply rejection} 1760 785 0 0 0.2 0.2 {}
 T {Fold sink line ns} 2200 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -700 0 0 {name=MP3 L=2 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -254,12 +264,17 @@ C {lab_pin.sym} 3620 -730 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 3580 -700 0 0 {name=l122 lab=pb}
 C {lab_pin.sym} 3620 -670 0 1 {name=l123 lab=vcn}
 C {lab_pin.sym} 3620 -700 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 3600 -580 0 0 {name=RDN W=0.69 L=215 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3600 -610 0 1 {name=l125 lab=vcn}
-C {lab_pin.sym} 3600 -550 0 1 {name=l126 lab=br}
-C {lab_pin.sym} 3580 -580 0 0 {name=l127 lab=vss}
-T {0.25 V over the replica keeps M2 and M3 50 mV} 3640 -590 0 0 0.2 0.2 {}
-T {above V_DSAT, and the copy cascode under fi, at every corner} 3640 -565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 -610 0 0 {name=RDN1 W=0.69 L=26.875 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -640 0 1 {name=l125 lab=vcn}
+C {lab_pin.sym} 3600 -580 0 1 {name=l181 lab=vcz}
+C {lab_pin.sym} 3580 -610 0 0 {name=l182 lab=vss}
+T {vcz, one unit (32 mV) below vcn, is MCN's own gate line, so that} 3640 -640 0 0 0.2 0.2 {}
+T {it keeps V_DS under z, which sits at 0.45 V at the hot low-supply corners} 3640 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3600 -550 0 0 {name=RDN2 W=0.69 L=188.125 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 -520 0 1 {name=l126 lab=br}
+C {lab_pin.sym} 3580 -550 0 0 {name=l127 lab=vss}
+T {0.25 V over the replica keeps M2 and M3 50 mV} 3640 -565 0 0 0.2 0.2 {}
+T {above V_DSAT, and the copy cascode under fi, at every corner} 3640 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -450 0 0 {name=MN5 L=6 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,6 +297,14 @@ C {lab_pin.sym} 3620 -230 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 3580 -200 0 0 {name=l136 lab=vcn}
 C {lab_pin.sym} 3620 -170 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 3620 -200 0 1 {name=l138 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -50 0 0 {name=CVZ L=10 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 -80 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 3580 -50 0 0 {name=l184 lab=vcz}
+C {lab_pin.sym} 3620 -20 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 3620 -50 0 1 {name=l186 lab=vss}
 T {Flip cascode line vcp} 4200 -820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 -760 0 0 {name=RP6 W=1.41 L=29.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4300 -790 0 1 {name=l139 lab=vdd}
@@ -378,8 +401,9 @@ C {opin.sym} 5900 -620 0 0 {name=p3 lab=pa}
 C {opin.sym} 5900 -580 0 0 {name=p4 lab=ns}
 C {opin.sym} 5900 -540 0 0 {name=p5 lab=vb}
 C {opin.sym} 5900 -500 0 0 {name=p6 lab=vcn}
-C {opin.sym} 5900 -460 0 0 {name=p7 lab=vcp}
-C {opin.sym} 5900 -420 0 0 {name=p8 lab=nbb}
-C {opin.sym} 5900 -380 0 0 {name=p9 lab=pbb}
-C {iopin.sym} 5900 -340 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 5900 -300 0 0 {name=p11 lab=vss}
+C {opin.sym} 5900 -460 0 0 {name=p7 lab=vcz}
+C {opin.sym} 5900 -420 0 0 {name=p8 lab=vcp}
+C {opin.sym} 5900 -380 0 0 {name=p9 lab=nbb}
+C {opin.sym} 5900 -340 0 0 {name=p10 lab=pbb}
+C {iopin.sym} 5900 -300 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 5900 -260 0 0 {name=p12 lab=vss}

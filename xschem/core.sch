@@ -8,11 +8,12 @@ T {core.sch -- CDBA core: bias, FVF inputs, z output, buffer} 0 -600 0 0 0.5 0.5
 T {Bias} 0 -500 0 0 0.3 0.3 {}
 C {bias.sym} 100 -300 0 0 {name=xbias}
 C {lab_pin.sym} 20 -300 0 0 {name=l1 lab=iref}
-C {lab_pin.sym} 180 -360 0 1 {name=l2 lab=pb}
-C {lab_pin.sym} 180 -340 0 1 {name=l3 lab=pa}
-C {lab_pin.sym} 180 -320 0 1 {name=l4 lab=ns}
-C {lab_pin.sym} 180 -300 0 1 {name=l5 lab=vb}
-C {lab_pin.sym} 180 -280 0 1 {name=l6 lab=vcn}
+C {lab_pin.sym} 180 -380 0 1 {name=l2 lab=pb}
+C {lab_pin.sym} 180 -360 0 1 {name=l3 lab=pa}
+C {lab_pin.sym} 180 -340 0 1 {name=l4 lab=ns}
+C {lab_pin.sym} 180 -320 0 1 {name=l5 lab=vb}
+C {lab_pin.sym} 180 -300 0 1 {name=l6 lab=vcn}
+C {lab_pin.sym} 180 -280 0 1 {name=l41 lab=vcz}
 C {lab_pin.sym} 180 -260 0 1 {name=l7 lab=vcp}
 C {lab_pin.sym} 180 -240 0 1 {name=l39 lab=nbb}
 C {lab_pin.sym} 180 -220 0 1 {name=l40 lab=pbb}
@@ -43,6 +44,7 @@ C {lab_pin.sym} 920 -340 0 0 {name=l26 lab=cp}
 C {lab_pin.sym} 920 -300 0 0 {name=l27 lab=cn}
 C {lab_pin.sym} 1080 -300 0 1 {name=l28 lab=z}
 C {lab_pin.sym} 920 -260 0 0 {name=l29 lab=vcn}
+C {lab_pin.sym} 920 -280 0 0 {name=l42 lab=vcz}
 C {lab_pin.sym} 920 -240 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 1000 -380 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1000 -220 0 1 {name=l32 lab=vss}

@@ -53,7 +53,7 @@ C {lab_pin.sym} 580 -350 0 0 {name=l14 lab=vcp}
 C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=z}
 C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=vdd}
 T {sources I_B - I_p into z} 660 -360 0 0 0.2 0.2 {}
-T {Copy cascodes on one shared line} 0 -220 0 0 0.3 0.3 {}
+T {NMOS copy cascodes} 0 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=MCP L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,14 +68,17 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=z}
-C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=vcn}
+C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=vcz}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=cn}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=vss}
 T {draws I_B - I_n from z} 660 -110 0 0 0.2 0.2 {}
+T {gate one resistor unit below vcn: z sits at 0.45 V} 660 -85 0 0 0.2 0.2 {}
+T {at the hot low-supply corners} 660 -60 0 0 0.2 0.2 {}
 C {ipin.sym} 1000 -500 0 0 {name=p1 lab=cp}
 C {ipin.sym} 1000 -460 0 0 {name=p2 lab=cn}
 C {opin.sym} 1000 -420 0 0 {name=p3 lab=z}
 C {ipin.sym} 1000 -380 0 0 {name=p4 lab=vcn}
-C {ipin.sym} 1000 -340 0 0 {name=p5 lab=vcp}
-C {iopin.sym} 1000 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} 1000 -260 0 0 {name=p7 lab=vss}
+C {ipin.sym} 1000 -340 0 0 {name=p8 lab=vcz}
+C {ipin.sym} 1000 -300 0 0 {name=p5 lab=vcp}
+C {iopin.sym} 1000 -260 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 1000 -220 0 0 {name=p7 lab=vss}
