@@ -36,33 +36,43 @@ set block(fvf_n)  [list fvf_in [expr {$fvf_width + $zout_width + 2 * $gap}] 0]
 set row_a_top [expr {max($fvf_height, $zout_height)}]
 set row_a_right [expr {2 * $fvf_width + $zout_width + 2 * $gap}]
 
-# channel tracks, bottom up, on metal4: nets of row A alone first, those of
-# row B alone last, so that lines from the two rows cross as little as
-# possible
-#        net     width
+# Channel tracks, bottom up, on metal4, grouped by the supply that each line
+# is referred to. vb and pa sit behind 500 kOhm and pick up their
+# neighbours' swing, so each runs between tracks of its own supply, and z
+# runs beside vout and a shield only. A shield carries the net of the last
+# column and is tied at both ends of the channel.
+#        track          width   net
 set tracks {
-    vss     1.0
-    p       0.3
-    n       0.3
-    cp      0.3
-    cn      0.3
-    z       0.3
-    vb      0.3
-    pa      0.3
-    ns      0.3
-    vcn     0.3
-    vcz     0.3
-    vcp     0.3
-    nbb     0.3
-    pbb     0.3
-    vout    0.3
-    iref    0.3
-    vdd     1.0
+    vss             1.0     vss
+    vss_shield_1    0.3     vss
+    vb              0.3     vb
+    vss_shield_2    0.3     vss
+    ns              0.3     ns
+    vcn             0.3     vcn
+    vcz             0.3     vcz
+    nbb             0.3     nbb
+    iref            0.3     iref
+    vss_shield_3    0.3     vss
+    p               0.3     p
+    n               0.3     n
+    cp              0.3     cp
+    cn              0.3     cn
+    vss_shield_4    0.3     vss
+    z               0.3     z
+    vout            0.3     vout
+    vdd_shield_1    0.3     vdd
+    vcp             0.3     vcp
+    pbb             0.3     pbb
+    vdd_shield_2    0.3     vdd
+    pa              0.3     pa
+    vdd_shield_3    0.3     vdd
+    vdd             1.0     vdd
 }
 set y [expr {$row_a_top + 1.5}]
-foreach {net width} $tracks {
+foreach {name width net} $tracks {
     set y [expr {$y + $width / 2.0}]
-    set track($net) [list [on_grid $y] $width]
+    set track($name) [list [on_grid $y] $width]
+    if {$net in {vss vdd}} { lappend tied($net) [on_grid $y] }
     set y [expr {$y + $width / 2.0 + 0.6}]
 }
 set row_b_bottom [on_grid [expr {$y + 0.9}]]
@@ -200,6 +210,28 @@ for {set step 0} {$step <= 400 && !$placed} {incr step} {
 if {!$placed} { error "no place for row B where its lines miss those of row A" }
 set pins [concat $row_a_pins $row_b_pins]
 set lanes $row_b_lanes
+
+# Each supply's tracks are joined by a metal3 line at each end of the
+# channel, moved inward from the end until it clears every pin line.
+set channel_east 0.0
+foreach {x low high net} $lines {
+    set channel_east [expr {max($channel_east, $x + 1.0)}]
+}
+set ties {}
+foreach end {west east} {
+    foreach net {vss vdd} {
+        set low [lindex [lsort -real $tied($net)] 0]
+        set high [lindex [lsort -real $tied($net)] end]
+        set placed 0
+        for {set step 0} {$step <= 200 && !$placed} {incr step} {
+            set x [on_grid [expr {$end eq "west" ? 0.5 + $step * 0.25 : $channel_east - 0.5 - $step * 0.25}]]
+            set tie [list $x $low $high $net]
+            if {![llength [line_clashes [concat $lines $ties $tie]]]} { set placed 1 }
+        }
+        if {!$placed} { error "no place for the $net tie at the $end end of the channel" }
+        lappend ties {*}$tie
+    }
+}
 set row_b_right [expr {[lindex $block(buffer) 1] + $buffer_width + $right_room}]
 set core_width [on_grid [expr {max($row_a_right, $row_b_right)}]]
 set core_height [on_grid [expr {$row_b_bottom + max($bias_height, $buffer_height)}]]
@@ -230,15 +262,26 @@ foreach {name net exit layer x y} $pins {
     lappend reach($net) $x_line
 }
 
-# Tracks of core ports run to the core's west edge, where the port sits.
+# Tracks of core ports run to the core's west edge, where the port sits;
+# supply tracks and shields run the whole channel.
 set core_ports {iref p n z vout vdd vss}
-foreach {net width} $tracks {
+foreach {name width net} $tracks {
+    set y_track [lindex $track($name) 0]
+    if {$net in {vss vdd}} {
+        paint_wire m4 [expr {$width / 2.0}] $y_track [expr {$channel_east + 0.15 - $width / 2.0}] $y_track $width
+        continue
+    }
     if {![info exists reach($net)]} { continue }
-    set y_track [lindex $track($net) 0]
     set xs [lsort -real $reach($net)]
     set left [expr {$net in $core_ports ? $width / 2.0 : [lindex $xs 0] - 1.0}]
     set right [expr {[lindex $xs end] + 1.0}]
     paint_wire m4 $left $y_track $right $y_track $width
+}
+
+# supply ties at both channel ends
+foreach {x low high net} $ties {
+    paint_wire m3 $x $low $x $high
+    foreach y $tied($net) { drop_via $x $y m3 m4 }
 }
 
 # ---- core ports ----------------------------------------------------------------
@@ -250,6 +293,7 @@ foreach net $core_ports {
     incr index
 }
 puts [format "core: %.2f x %.2f um, row B at x = %.2f" $core_width $core_height $x_row_b]
+puts "channel ties: $ties"
 
 select top cell
 gds write core.gds
