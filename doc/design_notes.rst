@@ -613,6 +613,26 @@ Magic's rules asked for taps closer to the large mirror rows: fvf_in gained
 substrate tap strips under the M2 and M3 row and under MC2 and MS, and zout an
 n-well tap strip between its flip rows.
 
+7.3 Bias lines coupled in the routing channel
+---------------------------------------------
+
+The first channel of core.tcl ordered its tracks by the row that they serve,
+which put z beside vb and pa between vb and ns. On the extracted core vb had
+8.65 fF to z, and pa had 13.2 fF to ns and 10.9 fF to vb. Both lines sit
+behind 500 kOhm, so below their filters' corners they follow a neighbour's
+swing (note 6.1). The tracks are now grouped by reference. vb, ns, vcn, vcz,
+nbb and iref run above the vss track, with vb between two vss shields, and
+pa, vcp and pbb run below the vdd track, with pa between two vdd shields.
+z runs beside vout and a vss shield. Each shield is a 0.3 um metal4 track the
+length of the channel, tied to its supply at both ends by a metal3 line that
+core.tcl moves in from the end until it clears every pin line. The east
+ties stand up to 2.75 um in from the end, west of the buffer's side lanes.
+vb now has 0.1 fF to z and 3.1 fF to pa, and pa has 3.8 fF to ns and 85 fF
+to vdd, the supply that it must follow. At 10 kHz the p input reads
+14-21 Ohm and the n input 14 Ohm (core bench, tt, extracted core), where they
+read 30-37 Ohm and 4 Ohm before. The eight added tracks make the core
+196.0 um by 202.1 um.
+
 
 8. Model and trim logic
 =======================
