@@ -99,7 +99,6 @@ set row_a_joins {
     zout      cp     cp     up
     zout      cn     cn     up
     zout      z      z      up
-    zout      vcn    vcn    up
     zout      vcz    vcz    up
     zout      vcp    vcp    up
     zout      vdd    vdd    up

@@ -77,7 +77,6 @@ proc zout_draw {} {
     set x_z [on_grid [expr {$x_fc + 2.2}]]
     set x_cp [on_grid [expr {$x_fc + 3.2}]]
     set x_cn [on_grid [expr {$x_fc + 4.2}]]
-    set x_vcn [on_grid [expr {$x_fc + 5.2}]]
     set x_vcz [on_grid [expr {$x_fc + 6.2}]]
     set width [on_grid [expr {$x_vcz + 0.6 + $margin}]]
     set x_vdd [on_grid [expr {$nw_x0 + $ring_in + $ring_w / 2.0}]]
@@ -218,19 +217,18 @@ proc zout_draw {} {
     paint_wire m2 $x_fc $y_z $x_z $y_z
     drop_via $x_z $y_z m2 m3
 
-    # NMOS cascodes: MCP gate vcn, drain fi and source cp; MCN gate vcz,
-    # drain z and source cn. MCP's gate crosses over MCN's gate strap on
-    # metal2 to the vcn line, and MCN's strap runs on to the vcz line.
+    # NMOS cascodes on vcz: MCP drain fi and source cp, MCN drain z and
+    # source cn. MCP's gate crosses over MCN's gate strap on metal2 to the
+    # vcz line.
     gate_strap MCP top
     set x_gate [finger_x MCP 1]
-    set y_vcn [gate_via MCP top $x_gate m2]
-    paint_wire m2 $x_gate $y_vcn $x_vcn $y_vcn
-    drop_via $x_vcn $y_vcn m2 m3
-    paint_wire m3 $x_vcn $y_vcn $x_vcn $edge
+    set y_mcp [gate_via MCP top $x_gate m2]
+    paint_wire m2 $x_gate $y_mcp $x_vcz $y_mcp
+    drop_via $x_vcz $y_mcp m2 m3
     set y_gate [gate_strap MCN top]
     paint_wire m1 [expr {[sd_x MCN 2] - 0.165}] $y_gate $x_vcz $y_gate
     set y_vcz [gate_via MCN top $x_vcz]
-    paint_wire m3 $x_vcz $y_vcz $x_vcz $edge
+    paint_wire m3 $x_vcz [expr {min($y_vcz, $y_mcp)}] $x_vcz $edge
 
     set y_drain [on_grid [expr {$y_mc + 2.0}]]
     sd_strap MCP odd $y_drain
@@ -269,7 +267,7 @@ proc zout_draw {} {
 
     # ---- ports -------------------------------------------------------------
     set index 1
-    foreach name {cp cn z vcn vcz vcp vdd} x [list $x_cp $x_cn $x_z $x_vcn $x_vcz $x_vcp $x_vdd] {
+    foreach name {cp cn z vcz vcp vdd} x [list $x_cp $x_cn $x_z $x_vcz $x_vcp $x_vdd] {
         put_port $name m3 $x $edge $index
         incr index
     }

@@ -43,7 +43,6 @@ C {zout.sym} 1000 -300 0 0 {name=xz}
 C {lab_pin.sym} 920 -340 0 0 {name=l26 lab=cp}
 C {lab_pin.sym} 920 -300 0 0 {name=l27 lab=cn}
 C {lab_pin.sym} 1080 -300 0 1 {name=l28 lab=z}
-C {lab_pin.sym} 920 -260 0 0 {name=l29 lab=vcn}
 C {lab_pin.sym} 920 -280 0 0 {name=l42 lab=vcz}
 C {lab_pin.sym} 920 -240 0 0 {name=l30 lab=vcp}
 C {lab_pin.sym} 1000 -380 0 1 {name=l31 lab=vdd}

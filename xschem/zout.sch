@@ -59,7 +59,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -130 0 1 {name=l17 lab=fi}
-C {lab_pin.sym} 80 -100 0 0 {name=l18 lab=vcn}
+C {lab_pin.sym} 80 -100 0 0 {name=l18 lab=vcz}
 C {lab_pin.sym} 120 -70 0 1 {name=l19 lab=cp}
 C {lab_pin.sym} 120 -100 0 1 {name=l20 lab=vss}
 T {weak inversion: needs 0.1 V above the copy} 160 -110 0 0 0.2 0.2 {}
@@ -72,12 +72,11 @@ C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=vcz}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=cn}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=vss}
 T {draws I_B - I_n from z} 660 -110 0 0 0.2 0.2 {}
-T {gate one resistor unit below vcn: z sits at 0.45 V} 660 -85 0 0 0.2 0.2 {}
+T {both copy cascodes one resistor unit below vcn: z sits at 0.45 V} 660 -85 0 0 0.2 0.2 {}
 T {at the hot low-supply corners} 660 -60 0 0 0.2 0.2 {}
 C {ipin.sym} 1000 -500 0 0 {name=p1 lab=cp}
 C {ipin.sym} 1000 -460 0 0 {name=p2 lab=cn}
 C {opin.sym} 1000 -420 0 0 {name=p3 lab=z}
-C {ipin.sym} 1000 -380 0 0 {name=p4 lab=vcn}
 C {ipin.sym} 1000 -340 0 0 {name=p8 lab=vcz}
 C {ipin.sym} 1000 -300 0 0 {name=p5 lab=vcp}
 C {iopin.sym} 1000 -260 0 0 {name=p6 lab=vdd}

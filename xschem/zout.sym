@@ -14,7 +14,6 @@ L 4 -80 80 -80 -80 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=cp dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=cn dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=z dir=out}
-B 5 -82.5 37.5 -77.5 42.5 {name=vcn dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=vcz dir=in}
 B 5 -82.5 57.5 -77.5 62.5 {name=vcp dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
@@ -22,7 +21,6 @@ B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 T {cp} -72 -47 0 0 0.15 0.15 {}
 T {cn} -72 -7 0 0 0.15 0.15 {}
 T {z} 60 -7 0 0 0.15 0.15 {}
-T {vcn} -72 33 0 0 0.15 0.15 {}
 T {vcz} -72 13 0 0 0.15 0.15 {}
 T {vcp} -72 53 0 0 0.15 0.15 {}
 T {vdd} 5 -75 0 0 0.15 0.15 {}
