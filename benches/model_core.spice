@@ -5,7 +5,9 @@ ammnotch core bench for the model
 * The core sits at its ports with the notch network at the nominal code and
 * R_z, as in the whole circuit. A 0 V source in
 * each input lead and in the z lead tells the core's own currents from the
-* network's. Every figure is read at 0, 4 and 8 uA.
+* network's. A test current into z gives the impedance there, R_z with C_z
+* and the core's own load, and from it the time constant of z. Every figure
+* is read at 0, 4 and 8 uA.
 
 .include benches/fixture.spice
 
@@ -19,11 +21,12 @@ vns    n       nc     0
 vzs    zc      z      0
 
 * ---- sources ----------------------------------------------------------------
-.param ipd = 4u pd_ac = 0 inj_p = 0 inj_n = 0 sup_ac = 0 f_ref = 127.3k
+.param ipd = 4u pd_ac = 0 inj_p = 0 inj_n = 0 inj_z = 0 sup_ac = 0 f_ref = 127.3k
 vsupply   supply  0    dc {vdd} ac {sup_ac}
 ipd       iin     0    dc {ipd} ac {pd_ac}
 iinjp     0       pc   dc 0 ac {inj_p}
 iinjn     0       nc   dc 0 ac {inj_n}
+iinjz     0       z    dc 0 ac {inj_z}
 
 .control
 set num_threads=1
@@ -53,6 +56,18 @@ foreach current 0 4u 8u
   echo model_gbuf = $&core_gbuf
   destroy all
   alterparam pd_ac = 0
+
+* ---- z: time constant from its impedance near the pole -------------------------
+* Z = R/(1 + j w tau), so tau = -Im Z/(w Re Z). Z is taken per ampere of the
+* test current, not of i(vzs), so the core's own load on z is in it.
+  alterparam inj_z = 1
+  reset
+  ac lin 1 320k 320k
+  let core_zz = v(z) - v(vref)
+  let core_tau_z = -imag(core_zz)/(2*pi*320k*real(core_zz))
+  echo model_tau_z_s = $&core_tau_z
+  destroy all
+  alterparam inj_z = 0
 
 * ---- p path -------------------------------------------------------------------
   alterparam inj_p = 1

@@ -59,6 +59,8 @@ def test_core_missing_or_repeated_figure_fails():
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.parse_core(text.replace("model_pn_ratio = 0.9997\n", ""))
     with pytest.raises(model_bench.ModelBenchError):
+        model_bench.parse_core(text.replace("model_tau_z_s = 5.3e-07\n", ""))
+    with pytest.raises(model_bench.ModelBenchError):
         model_bench.parse_core(text + "model_point = 8u\n")
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.parse_core(text.replace("model_gbuf = 1.001", "model_gbuf = 1.0.01"))
@@ -92,6 +94,7 @@ def test_parameter_file_holds_every_row():
     assert float(values["vout_zero"]) == pytest.approx(0.9)
     assert float(values["g_buf"]) == pytest.approx((1.0 + 1.001 + 0.993)/3)
     assert float(values["alpha_n"]) == pytest.approx(0.9991)
+    assert float(values["tau_z"]) == pytest.approx(5.3e-7)
 
 
 # ---- comparison ------------------------------------------------------------------

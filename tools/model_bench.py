@@ -21,8 +21,8 @@ F_REF = 127.3e3
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9}
 
-OP_FIGURES = ("vout_v", "level_p_v", "level_n_v", "rz_ohm", "gbuf", "zp_r_ohm", "zp_l_h",
-              "zn_r_ohm", "zn_l_h", "alpha_n", "pn_ratio", "pn_lag_deg", "sup_dc",
+OP_FIGURES = ("vout_v", "level_p_v", "level_n_v", "rz_ohm", "tau_z_s", "gbuf", "zp_r_ohm",
+              "zp_l_h", "zn_r_ohm", "zn_l_h", "alpha_n", "pn_ratio", "pn_lag_deg", "sup_dc",
               "sup_re_1m", "sup_im_1m")
 
 
@@ -183,8 +183,14 @@ def worst_error(model, whole):
 def parameters(corner, vdd, core, rs, codes):
     op0 = core[0.0]
     gains = [core[current]["gbuf"] for current in CURRENTS]
+    # tau_z is averaged over the points, because the core's own load on z
+    # moves it by about 3 % with the photocurrent.
+    taus = [core[current]["tau_z_s"] for current in CURRENTS]
+    if min(taus) <= 0:
+        raise ModelBenchError(f"core bench: tau_z not positive: {taus}")
     rows = [("corner", corner), ("f_ref", f"{F_REF:.6g}"), ("vdd", f"{vdd:.6g}"),
             ("vout_zero", f"{op0['vout_v']:.6g}"), ("r_z", f"{op0['rz_ohm']:.6g}"),
+            ("tau_z", f"{sum(taus)/len(taus):.6g}"),
             ("g_buf", f"{sum(gains)/len(gains):.6g}"), ("alpha_n", f"{core[4e-6]['alpha_n']:.6g}"),
             ("r_s", f"{rs:.6g}"), ("c_pd", "20e-12")]
     lines = ["# ammnotch model parameters, written by tools/model_bench.py from the block",
