@@ -32,7 +32,7 @@ module ammnotch #(
 
   string  file;
   string  corner;
-  real    f_ref, vdd_ref, vout_zero, r_z, g_buf, alpha_n, r_s, c_pd;
+  real    f_ref, vdd_ref, vout_zero, r_z, tau_z, g_buf, alpha_n, r_s, c_pd;
   integer op_rows;
   real    op_ipd [0:OP_MAX-1];
   real    op     [0:OP_MAX-1][0:COLUMNS-1];
@@ -111,8 +111,8 @@ module ammnotch #(
   endtask
 
   // scalar keys
-  localparam integer F_REF = 0, VDD = 1, VOUT_ZERO = 2, R_Z = 3, G_BUF = 4, ALPHA_N = 5,
-                     R_S = 6, C_PD = 7, SCALARS = 8;
+  localparam integer F_REF = 0, VDD = 1, VOUT_ZERO = 2, R_Z = 3, TAU_Z = 4, G_BUF = 5,
+                     ALPHA_N = 6, R_S = 7, C_PD = 8, SCALARS = 9;
 
   real    scalar      [0:SCALARS-1];
   integer scalar_seen [0:SCALARS-1];
@@ -122,6 +122,7 @@ module ammnotch #(
     if (key == "vdd")       return VDD;
     if (key == "vout_zero") return VOUT_ZERO;
     if (key == "r_z")       return R_Z;
+    if (key == "tau_z")     return TAU_Z;
     if (key == "g_buf")     return G_BUF;
     if (key == "alpha_n")   return ALPHA_N;
     if (key == "r_s")       return R_S;
@@ -135,6 +136,7 @@ module ammnotch #(
       VDD:       return "vdd";
       VOUT_ZERO: return "vout_zero";
       R_Z:       return "r_z";
+      TAU_Z:     return "tau_z";
       G_BUF:     return "g_buf";
       ALPHA_N:   return "alpha_n";
       R_S:       return "r_s";
@@ -235,6 +237,7 @@ module ammnotch #(
     vdd_ref   = scalar[VDD];
     vout_zero = scalar[VOUT_ZERO];
     r_z       = scalar[R_Z];
+    tau_z     = scalar[TAU_Z];
     g_buf     = scalar[G_BUF];
     alpha_n   = scalar[ALPHA_N];
     r_s       = scalar[R_S];
@@ -242,6 +245,7 @@ module ammnotch #(
     if (f_ref <= 0)   fail("f_ref must be positive");
     if (vdd_ref <= 0) fail("vdd must be positive");
     if (r_z <= 0)     fail("r_z must be positive");
+    if (tau_z < 0)    fail("tau_z must not be negative");
     if (r_s < 0)      fail("r_s must not be negative");
     if (c_pd < 0)     fail("c_pd must not be negative");
 
@@ -254,6 +258,7 @@ module ammnotch #(
 
   ammnotch_filter #(.T_STEP(T_STEP)) op_filter ();
   ammnotch_filter #(.T_STEP(T_STEP)) z_filter ();
+  ammnotch_filter #(.T_STEP(T_STEP)) z_pole ();
   ammnotch_filter #(.T_STEP(T_STEP)) sup_filter ();
 
   real    i_op, i_op_used;
@@ -365,6 +370,10 @@ module ammnotch #(
     if (T_STEP <= 0.0 || TAU_OP <= 0.0) $fatal(1, "ammnotch: T_STEP and TAU_OP must be positive");
     load;
     op_filter.bilinear(1.0 / TAU_OP, 1.0, 0.0, 0.0, 0.0, 0.0, 1.0, TAU_OP, 0.0, 0.0, 0.0);
+
+    // z pole, 1 / (1 + s tau_z)
+    z_pole.bilinear(2.0 * PI * f_ref, 1.0, 0.0, 0.0, 0.0, 0.0, 1.0, tau_z, 0.0, 0.0, 0.0);
+
     i_op         = 0.0;
     code         = CODE_RESET;
     stale        = 1;
@@ -397,7 +406,9 @@ module ammnotch #(
       if (stale) update;
 
       // z and output
-      v = vout_zero - g_buf * r_z * alpha_n * z_filter.run(iin) + sup_filter.run(vdd - vdd_ref);
+      // The supply term is added at vout, because the bench's sup figures already hold the z pole.
+      v = vout_zero - g_buf * r_z * alpha_n * z_pole.run(z_filter.run(iin))
+          + sup_filter.run(vdd - vdd_ref);
       if (v > vdd) v = vdd;
       if (v < 0.0) v = 0.0;
       vout = v;

@@ -58,6 +58,14 @@ def write_bench(folder, body):
 
 
 def test_testbenches_pass_on_the_register(tmp_path, monkeypatch, capsys):
+    # The model reads the ideal test parameters here, because the committed
+    # corner files follow the circuit and are written again by make model-params.
+    params = f"+ammnotch_params={CASES / 'model_ideal.txt'}"
+    benches = [(sources, top, figure, tuple(params if arg.startswith("+ammnotch_params=") else arg
+                                            for arg in plusargs))
+               for sources, top, figure, plusargs in logic_bench.BENCHES]
+    assert any(params in plusargs for *_, plusargs in benches)
+    monkeypatch.setattr(logic_bench, "BENCHES", tuple(benches))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic_bench.main() == 0
     assert capsys.readouterr().out == "reset_failures = 0\nbench_failures = 0\n"

@@ -2,6 +2,7 @@
 # test_model.py    The real-number model and its centre bench
 # -----------------------------------------------------------------------------
 
+import cmath
 import importlib.util
 import math
 import pathlib
@@ -73,7 +74,8 @@ def response(path, code, ipd, f, step=None):
     lagging = 1 / math.cos(lag) / (1 + s * math.tan(abs(lag)) / (2 * math.pi * scalars["f_ref"]))
     ratio = at_op(op_rows, ipd, "pn_ratio")
     i_z = ratio * i_p * lagging - i_n if lag >= 0 else ratio * i_p - i_n * lagging
-    return -scalars["g_buf"] * scalars["r_z"] * scalars["alpha_n"] * i_z
+    z_pole = 1 / (1 + s * scalars["tau_z"])
+    return -scalars["g_buf"] * scalars["r_z"] * scalars["alpha_n"] * i_z * z_pole
 
 
 def supply(path, ipd):
@@ -239,6 +241,22 @@ def test_dc_between_op_rows(build):
     assert found == pytest.approx(scalars["vout_zero"] - step, abs=1e-5 * step)
 
 
+def test_z_pole_known_answer(build, tmp_path):
+    # The pole alone is the response with tau_z over the one without. At
+    # f = 1/(2 pi tau_z) it is 1/(1 + j): -3.01 dB and -45 deg from its DC gain of 1.
+    # The bilinear transform at the bench's step adds 0.001 dB and 0.004 deg.
+    tau_z = 5e-7
+    f = 1 / (2 * math.pi * tau_z)
+    params = tmp_path / "pole.txt"
+    params.write_text(re.sub(r"^tau_z .*$", f"tau_z      {tau_z}", IDEAL.read_text(), flags=re.M))
+    with_pole, without = (
+        complex(*values(bench(build, path, "response", "+ipd=4e-6", f"+freq={f}"),
+                        "response")[0][1:]) for path in (params, IDEAL))
+    pole = with_pole / without
+    assert 20 * math.log10(abs(pole)) == pytest.approx(-3.0103, abs=0.01)
+    assert math.degrees(cmath.phase(pole)) == pytest.approx(-45.0, abs=0.1)
+
+
 def test_supply_ripple(build):
     run = bench(build, TYPICAL, "supply_ac", "+ipd=2e-6", "+freq=1e6", "+dvdd=10e-3")
     found = complex(*values(run, "supply_ac")[0][1:])
@@ -272,6 +290,10 @@ BROKEN = {
     "key twice": (lambda text: text + "g_buf 1\n", "g_buf given twice"),
     "key missing": (lambda text: re.sub(r"^alpha_n .*\n", "", text, flags=re.M),
                     "alpha_n missing"),
+    "tau_z missing": (lambda text: re.sub(r"^tau_z .*\n", "", text, flags=re.M),
+                      "tau_z missing"),
+    "tau_z negative": (lambda text: text.replace("tau_z      5.26e-7", "tau_z      -5.26e-7"),
+                       "tau_z must not be negative"),
     "op column missing": (lambda text: re.sub(r"(^op +4e-6 .*) \S+$", r"\1", text, flags=re.M),
                           "op takes 10 values"),
     "op rows out of order": (lambda text: text + "op 6e-6" + " 1" * 9 + "\n",
