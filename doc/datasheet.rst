@@ -412,13 +412,16 @@ carrier residue.
 The model's body is the network's equations with the photodiode's 20 pF and
 R_s, the p and n input impedances folded into the branches at each code's
 centre, a first-order lag on the p copy set by the measured ratio and lag,
-R_z and the buffer's gain, and a supply transfer fitted at DC and 1 MHz. Each
-is discretised by the bilinear transform. The parameters come from block
+R_z with the pole that C_z sets at z, the buffer's gain, and a supply
+transfer fitted at DC and 1 MHz. Each is discretised by the bilinear
+transform. The supply transfer is added at vout, since its bench figures
+already hold the pole at z. The parameters come from block
 benches at the same corner, never from the whole circuit. The network bench
 gives the branch elements of every code with the switch gates driven from
 the code bits. The core bench, with the network attached at code 12, gives
-the input impedances, the p/n ratio and lag, the copy gain, R_z, the
-buffer's gain and the supply's transfer, each at 0, 4 and 8 uA.
+the input impedances, the p/n ratio and lag, the copy gain, R_z, the time
+constant of z (from the impedance at z at 320 kHz), the buffer's gain and
+the supply's transfer, each at 0, 4 and 8 uA.
 
 The model's centre lies within 0.37 % of the extracted circuit's at
 every code at 0, 4 and 8 uA (run A, bench model). Per corner the worst
