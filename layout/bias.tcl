@@ -19,7 +19,7 @@ set bias_devices {
     MN8    nfet_01v8     8      8     1
     DN2    nfet_01v8     8      8     1
     MN3    nfet_01v8     8      8     1
-    MN9    nfet_01v8     2      2     1
+    MN9    nfet_01v8     1      2     1
     MN5    nfet_01v8    20      6     2
     MNF    nfet_01v8     4      1     1
     MN4B   nfet_01v8     4      2     1

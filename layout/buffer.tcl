@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] lib.tcl]
 #        name   model        x       y       w     l   nf   holds
 set buffer_devices {
     pair   nfet_01v8   24.000   6.300   9     2   19   {dummy, MN1B/MN2 ABBAABBA, MN1A, dummy}
-    mno    nfet_01v8    4.200  14.840   4     4    1   MNO
-    mnd    nfet_01v8    4.200  20.840   4     4    1   MND
+    mno    nfet_01v8    4.200  14.840   4     2    1   MNO
+    mnd    nfet_01v8    4.200  20.840   4     2    1   MND
     mc2    nfet_01v8    8.300  17.840  10     1    1   MC2
     mc1    nfet_01v8   10.500  17.840  10     1    1   MC1
     mk     nfet_01v8   14.800  21.500   1     4    1   MK

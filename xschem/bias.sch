@@ -378,7 +378,7 @@ C {lab_pin.sym} 5420 -680 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 5380 -650 0 0 {name=l170 lab=pb}
 C {lab_pin.sym} 5420 -620 0 1 {name=l171 lab=nbb}
 C {lab_pin.sym} 5420 -650 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 -500 0 0 {name=MN9 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -500 0 0 {name=MN9 L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -275,7 +275,7 @@ C {lab_pin.sym} 420 330 0 1 {name=l_mp2_d lab=vout}
 C {lab_pin.sym} 420 300 0 1 {name=l_mp2_b lab=sp}
 T {matches MP1B} 470 290 0 0 0.2 0.2 {}
 T {PMOS cell: mirror of the sensed current} 0 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MND L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MND L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l_mnd_d lab=dp}
 C {lab_pin.sym} -20 520 0 0 {name=l_mnd_g lab=dp}
 C {lab_pin.sym} 20 550 0 1 {name=l_mnd_s lab=rnd}
 C {lab_pin.sym} 20 520 0 1 {name=l_mnd_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MNO L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MNO L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 420 490 0 1 {name=l_mno_d lab=vout}
 C {lab_pin.sym} 380 520 0 0 {name=l_mno_g lab=dp}
 C {lab_pin.sym} 420 550 0 1 {name=l_mno_s lab=rno}
 C {lab_pin.sym} 420 520 0 1 {name=l_mno_b lab=vss}
-T {1:1, L=4 keeps dp fast} 470 500 0 0 0.2 0.2 {}
+T {1:1, small: dp must follow sp ripple at 1 MHz} 470 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 520 0 0 {name=RND W=0.69 L=170 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 490 0 1 {name=l_rnd_p lab=rnd}
 C {lab_pin.sym} 800 550 0 1 {name=l_rnd_m lab=vss}
@@ -391,5 +391,5 @@ C {lab_pin.sym} 620 890 0 1 {name=l_mnt3_d lab=st}
 C {lab_pin.sym} 580 920 0 0 {name=l_mnt3_g lab=nb}
 C {lab_pin.sym} 620 950 0 1 {name=l_mnt3_s lab=nt3}
 C {lab_pin.sym} 620 920 0 1 {name=l_mnt3_b lab=vss}
-T {four nb units in series: Ib/4 tail,} 670 900 0 0 0.2 0.2 {}
+T {four double nb units in series: Ib/2 tail,} 670 900 0 0 0.2 0.2 {}
 T {which is the PMOS cell's whole bias} 670 925 0 0 0.2 0.2 {}
