@@ -313,6 +313,122 @@ capacitance. Bench op_hold holds the point to 1e-6 mV at tt and
 ss_hot_low, and every whole-circuit bench prints vout's DC error against
 vref - R_z I_pd (row ``dc_error``, 0.23 % at tt and 0.44 % at ss_hot_low).
 
+2.16 Supply rejection missed at the hot low-supply corners
+---------------------------------------------------------
+
+With the corners ss_hot_low and ff_hot_low added, the drawn core gave
+31.4 dB and 32.9 dB (8 uA, 1 MHz), and at tt the row held only because the
+extraction's couplings cancelled part of the core's own paths. The table
+below splits the 1 MHz transfer from vdd to vout by the supply terminals of
+the extracted core, grouped as in note 2.8 (the follower sources MPA with
+the pa line, the fold devices' wells, the pb line and its PMOS sources, the
+flip with the vcp line, the buffer with pbb) plus the wiring capacitance to
+vdd. Each group was driven alone in a scratch copy of the psrr deck at the
+searched code. Before is the core as first drawn, after is the core of this
+commit. Figures are dB of vout per volt of ripple. The split is a scratch
+measurement and is not part of the project's benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ss_cold 0 / 8 uA
+     - ss_hot_low 0 / 8 uA
+     - tt 0 / 8 uA
+     - ff_hot_low 0 / 8 uA
+   * - follower source and pa, before
+     - -36.7 / -27.5
+     - -33.2 / -25.2
+     - -37.3 / -28.0
+     - -36.4 / -28.2
+   * - follower source and pa, after
+     - -51.8 / -43.0
+     - -48.8 / -41.6
+     - -50.4 / -42.5
+     - -47.6 / -41.0
+   * - flip and vcp, before
+     - -31.2 / -36.3
+     - -32.6 / -35.6
+     - -34.6 / -36.9
+     - -34.6 / -37.8
+   * - flip and vcp, after
+     - -43.7 / -48.3
+     - -45.0 / -48.3
+     - -44.8 / -47.5
+     - -42.9 / -46.6
+   * - buffer and pbb, before
+     - -44.3 / -32.5
+     - -40.3 / -34.0
+     - -41.4 / -37.0
+     - -41.6 / -37.2
+   * - buffer and pbb, after
+     - -46.1 / -36.8
+     - -44.0 / -39.3
+     - -44.5 / -42.1
+     - -44.1 / -41.9
+   * - whole supply, before
+     - -34.8 / -33.7
+     - -36.1 / -30.2
+     - -37.0 / -33.0
+     - -36.4 / -32.2
+   * - whole supply, after
+     - -41.2 / -34.4
+     - -39.9 / -36.2
+     - -40.7 / -38.8
+     - -39.8 / -38.3
+
+The fold wells, the pb group and the wiring stayed between -42 dB and
+-58 dB in both. Ideal experiments on the extracted netlist, each a scratch
+edit, showed why shields alone could not close the row: moving every
+coupling of pa to vdd and of vb to vss gave 32.6 dB at ss_cold and 0 uA,
+and even with every bias line ideal the core gave 32.3 dB there, because
+the paths through the follower sources, the flip and the buffer are each
+about -31 to -35 dB and cancel only partly. Moving the flip alone to an
+ideal quiet rail gave 23 dB, since it then no longer cancelled the follower
+path. The attempts, each run with the psrr bench at all five corners on
+the extracted core (worst of 0 and 8 uA):
+
+1. Channel grouped by reference with shields and a second capacitor on pa,
+   MCN on its own line vcz (note 7.3): 33.5 dB at ss_cold, 31.8 dB at
+   ss_cold and ss_hot_low at 8 uA; the channel alone cost about 1 dB at
+   0 uA at the ss corners, where the old couplings had cancelled the flip
+   path. Kept, because it removes the dependence on those couplings.
+2. C_z, 10 pF of unit MIMs across R_z (note 4.7), and both copy cascodes on
+   vcz: every 0 uA figure rose to 39.9 dB or more, and z's own ripple fell
+   to -46.8 dB at ss_cold, 8 uA. The buffer's own path was then the whole
+   of the 33.0 dB left at ss_cold, 8 uA. Kept.
+3. The buffer's PMOS cell at z = 0.45 V (note 3.9): MND and MNO at L = 2 um
+   and the nb unit current doubled. 34.5 dB at ss_cold, 36.4 dB at
+   ss_hot_low (8 uA), 38.4 dB or more elsewhere. Kept.
+
+Row ``psrr`` is met at every corner. The project's row ``psrr_margin``
+(37 dB) is missed at ss_cold and ss_hot_low at 8 uA and stands in
+signoff/pending with these attempts. Not kept: a low-threshold PMOS pair in
+the buffer (32.3 dB at ss_cold, 12.6 dB at ff_hot), larger or smaller CSP,
+a larger CCP or CDN, a longer or wider MP3, and a 500 kOhm filter on vcz
+(each within 1 dB or worse).
+
+2.17 Copy cascode under z without margin
+----------------------------------------
+
+At ss, 85 C, 1.62 V and 8 uA, z sits at 0.45 V because R_z is at its high
+corner, and MCN kept 8 mV over V_DSAT (extracted core). Its margin is close
+to z - vcn + V_T, so a wider MCN does not help (four times the width gave
+6 mV more in a scratch run). Both copy cascodes MCP and MCN now sit on vcz,
+a tap one unit of RDN below vcn with its own MOS capacitor CVZ, so the p and
+n copies keep equal V_DS. MCN alone on vcz had moved the p/n copy gain
+difference at tt from -0.08 % to +0.6 %. The same 32 mV comes off the n
+copy M3 under MCN, whose margin is lowest at ff, 85 C: with the tap the
+worst margin is 39 mV (MCN at ss_hot_low) and 40-43 mV (n copy M3 at ff_hot
+and ff_hot_low), every device still saturated. The sum of the two margins
+is fixed by z at 8 uA, R3's drop and the two V_DSAT, and the drop along RDN
+moves with the resistor corner the wrong way for both (higher vcz at the
+slow corner, where MCN needs it lower). An offset line from an ideal quiet
+source, swept in a scratch copy, balanced the two at 37 mV (30 mV offset)
+and could not reach 50 mV for both. Row ``sat_margin`` stands in
+signoff/pending with 38.7 mV. A line whose drop does not follow the resistor
+corner, or a larger z at 8 uA, is what is left to try.
+
 3. Output buffer
 ================
 
@@ -383,6 +499,21 @@ is the most sensitive to wiring: about 12 fF of wire beside CDN's 25 fF costs
 about 1.8 dB of the buffer's own rejection at z = 0.45 V, tt (block bench,
 extracted against schematic), so CDN sits beside MNF and the vc route keeps
 off dn's channel.
+
+3.9 PMOS cell slow at z = 0.45 V
+--------------------------------
+
+At ss, 1.62 V and 8 uA z sits at 0.45 V, where only the PMOS cell works,
+with 0.9 uA in its pair and sp within 0.14 V of vdd. Its supply path reached
+vout at -34.7 dB (ss_cold, 1 MHz): sp rippled by 7 % and the mirror MND/MNO
+(L = 4 um, 80 kOhm of degeneration) lagged the pair's current, so MP2 and
+MNO no longer cancelled at vout. MND and MNO are now L = 2 um, and the nb
+unit (MN9 at W = 1 um) carries twice the current, which speeds the gn
+sinks and the PMOS cell's tail. The buffer's path is now -36.8 dB there.
+Supply current rose from 95 uA to 100 uA (tt, idle), and noise is
+0.905 nA at ff_hot (noise bench, extracted core). A faster mirror at
+L = 1 um or a doubled tail gained up to 0.8 dB more in scratch runs but
+broke the buffer's layout, whose wiring fixes those devices' extents.
 
 4. Passive network and trim drivers
 ===================================
@@ -494,6 +625,28 @@ at ss_cold, and those of the core with replica bias lines sit at 0.64 V and
 0.74 V. The bench now holds p and n at 0.61 V and 0.75 V, equal and 0.14 V
 apart, and prints the worst step error and the switch share of each R1
 segment.
+
+4.7 C_z across R_z
+------------------
+
+z is where the core's supply paths add up (note 2.16), and R_z alone left
+them unfiltered up to the buffer. Eight unit MIMs of the network (10 pF)
+now sit across R_z, top plates on z and bottom plates on vref, which the
+reference drives, so the bottom plates' 95 fF of parasitic load no node of
+the signal path. The pole at z is near 300 kHz (tau_z 0.53 us at tt, core
+bench), 249-422 kHz over the corners. It costs 0.05 % of the pass band at
+10 kHz, adds 0.4-1.0 dB of roll-off at 127.3 kHz to the attenuation figures,
+and the model carries it (note 8.7).
+
+4.8 Trim law half a code lower
+------------------------------
+
+With ss devices and low passives the 27 C search picked code 30 of 31 on
+the extracted core, and one degree more of p lag moves the centre about 0.9
+code up. R1's fixed part is now 38.5 kOhm (a quarter unit added in R1 and
+in both R2 strings), so R1 = 38.5 kOhm + code x 1 kOhm. The search now
+picks code 1 at ss_cold and ss_hot_low, 12 at tt and 29 at ff_hot and
+ff_hot_low (code margin 1 and 2, row ``trim_code_margin``).
 
 5. Benches and tools
 ====================
@@ -622,6 +775,10 @@ and 0 uA, under the row's 34 dB; a second order gave the same, and 15 mV less
 on vcn did not help. The committed order is kept, with every row met, and the
 coupling stands in signoff/pending.
 
+The regrouped channel of note 7.3 removed this coupling: 0.1 fF from z to
+vb, and 14-21 Ohm (p) and 14 Ohm (n) at 10 kHz at tt, 19-33 Ohm and 19 Ohm
+at ss_hot_low (core bench, extracted core).
+
 7. Layout
 =========
 
@@ -730,3 +887,17 @@ first photocurrent so that the long TAU_OP needs no settling. The benches
 that drive no carrier (the centre search and the logic bench) keep 100 us to
 settle faster. A test now holds the record's carrier reading to the linear
 response within 3 %.
+
+8.7 Pole at z missing from the model
+------------------------------------
+
+With C_z across R_z, a model that took R_z alone overstated vout by
+0.4-1.0 dB at 127.3 kHz and by 8-12 dB at 1 MHz. The model core bench now
+injects a test current into z and reads its time constant from the
+impedance at 320 kHz (tau_z 0.526 us at 0 uA and 0.543 us at 8 uA, tt),
+which is about 5 % above R_z C_z because the core loads z too. The model
+applies one first-order pole with the mean of the three operating points
+after the z current. Its supply term stays at vout, because the bench
+measures it there with C_z in place. The model still leads the circuit by
+about 12 deg at 300 kHz and 45 deg at 1 MHz, where the buffer and the n copy
+add phase that the model holds as real gains.

@@ -9,7 +9,11 @@ The plan was reviewed before any circuit existed, by reading, against the
 ammnotch specification. Each fault was worked through a concrete failing case.
 A second reading of the corrected plan added four cases (R2-1 to R2-4), and a
 review of the first circuit, as netlists and operating points at every corner
-with a mismatch run and a supply path split, added eight (R3-1 to R3-8). The
+with a mismatch run and a supply path split, added eight (R3-1 to R3-8). A
+review of the drawn core, on its extraction at the corners and crossings,
+added five (R4-1 to R4-5), and a reader who had only the specification and
+the plan reviewed the one change that they brought to the plan, the
+capacitor C_z across R_z (R5-1 to R5-3). The
 tables below give each case, its severity, what was done, and the test or run
 that covers it. Figures quoted elsewhere name their run.
 
@@ -219,3 +223,101 @@ The third table lists the cases of the review of the first circuit.
        n-well on vdd (note 2.14); the replica's well junction is left out
        with its reason.
      - Row ``psrr`` and every whole-circuit bench, which include the diodes.
+
+The fourth table lists the cases of the review of the drawn core. Figures
+after the fix are from run A of the datasheet (extracted core, five corners)
+unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R4-1
+     - Supply rejection 31.4 dB at ss, 85 C, 1.62 V and 32.9 dB at ff, 85 C,
+       1.62 V (extracted core, 8 uA, 1 MHz), inside the specified range.
+     - high
+     - Corners ss_hot_low and ff_hot_low added. C_z across R_z filters the
+       core's paths into z, and the buffer's PMOS-cell mirror is faster
+       (notes 2.16, 3.9). The row is met at every corner, the 37 dB design
+       margin is not met at ss_cold and ss_hot_low (8 uA).
+     - Rows ``psrr`` (every corner) and ``psrr_margin`` (pending, with its
+       three attempts in note 2.16); ``make crossings`` runs psrr.
+   * - R4-2
+     - psrr at tt met only because the extraction's couplings cancelled
+       part of the flip path: 42.6 dB without them, 32.7 dB at ss_cold with
+       pa and vb ideally shielded.
+     - high
+     - Channel grouped by reference with vdd shields around pa and vss
+       shields around vb, a second capacitor on pa (note 7.3); the 0 uA
+       flip path removed at z by C_z, and both copy cascodes moved down to
+       vcz, which gives MCP more V_DS under fi. Every 0 uA figure is now
+       39.9 dB or more.
+     - Row ``psrr``; the supply path split of note 2.16, before and after.
+   * - R4-3
+     - The 500 kOhm vb track beside z set the p/n input impedance
+       difference: p 30 Ohm, n 3.8 Ohm at 10 kHz, tt.
+     - medium
+     - vb between vss shields, z between vout and a vss shield: 0.10 fF from
+       z to vb instead of 8.65 fF (note 7.3).
+     - Rows ``zin_p_10k``, ``zin_n_10k`` and ``zin_dz_127k`` (held to
+       100 Ohm, pending at ss_hot_low, 8 uA).
+   * - R4-4
+     - The follower well diodes gave a false DC state in transient at tt:
+       vout 8.6 mV off, supply current up by 38 %, 1 MHz ripple at
+       0.38 V/V.
+     - medium
+     - Each follower's deep n-well tied to its own p-well in the layout, so
+       no junction element is needed; notch_rc's switch wells written as
+       their capacitance (note 2.15).
+     - Rows ``dc_error``, ``op_hold_vout`` and ``op_hold_supply`` (bench
+       op_hold, every corner); every whole-circuit bench prints
+       ``vout_dc_error_pct``.
+   * - R4-5
+     - MCN under z kept 8 mV over V_DSAT at ss, 85 C, 1.62 V; the trim
+       search sat at code 30 of 31 with ss devices and low passives.
+     - medium
+     - Both copy cascodes on their own line vcz, one RDN unit below vcn;
+       trim law centred half a code lower. The saturation margin is
+       balanced between MCN at ss_hot_low and the n copy at ff_hot_low but
+       stays under 50 mV (note 2.17).
+     - Row ``sat_margin`` (pending, three attempts in note 2.17); row
+       ``trim_code_margin``; ``make crossings``.
+
+The fifth table lists the review of the capacitor C_z across R_z, made from
+the specification and the changed plan only, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 8 32 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R5-1
+     - A model without the pole at z overstates vout by 0.4-1.0 dB at
+       127.3 kHz and by 8-12 dB at 1 MHz.
+     - medium
+     - The model applies a first-order pole with tau_z, which the model's
+       core bench measures at each corner.
+     - tests/test_model.py (a known answer at the pole); row
+       ``model_centre``.
+   * - R5-2
+     - The attenuation and depth figures now include 0.4-1.0 dB of the
+       pole's roll-off at 127.3 kHz.
+     - low
+     - The datasheet's depth split names the pole as a term of its own.
+     - Datasheet, section 5.
+   * - R5-3
+     - The pole helps only near 1 MHz, so it moves the psrr row only if the
+       worst frequency lies there.
+     - low
+     - The worst frequency is 1 MHz at every corner and current (psrr and
+       psrr_1meg read the same figure).
+     - Rows ``psrr`` and ``psrr_1meg``.
