@@ -690,13 +690,15 @@ ff_hot_low (code margin 1 and 2, row ``trim_code_margin``).
 6. Corner crossings
 ===================
 
-``make crossings`` ran the shortest bench of each block at the crossings that
-the specification's ranges allow, on the extracted core with the passive
-network, R_z and the trim drivers from their schematics (commit with this
-table, outside CI). The 27 C rows move the temperature inside each crossing;
-the trim column gives the code that the 27 C search picked and the worst
-attenuation at 27 C and with the code held at -20 C and 85 C. Rows missed are
-in bold and stand in signoff/pending.
+``make crossings`` ran the shortest bench of each block and the psrr bench at
+the crossings that the specification's ranges allow and the five corners do
+not hold, on the extracted core with the passive network, R_z and the trim
+drivers from their schematics (sources of this commit, outside CI). The
+hot, low-supply crossings are now corners of the sign-off. The 27 C rows
+move the temperature inside each crossing. The trim column gives the code
+that the 27 C search picked and the worst attenuation at 27 C and with the
+code held at -20 C and 85 C. Rows missed are in bold and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -708,55 +710,36 @@ in bold and stand in signoff/pending.
      - Phase margin p, n, buffer
      - Saturation margin
      - Trim code, attenuation
-   * - ss, -20 C, 1.62 V
-     - 0.67 %
-     - 37 Ohm
-     - 122 Ohm
-     - 56, 67, 77 deg
-     - 74 mV (MNFS)
-     - 2; 39.0 dB, 34.3 dB
-   * - ss, 85 C, 1.62 V
-     - 0.58 %
-     - **53 Ohm**
-     - 166 Ohm
-     - 54, 67, 74 deg
-     - **8 mV** (MCN)
-     - 2; 39.0 dB, 34.3 dB
-   * - ff, 85 C, 1.62 V
-     - 0.25 %
-     - 40 Ohm
-     - 130 Ohm
-     - 53, 66, 76 deg
-     - 64 mV (n copy M3)
-     - 29; 36.8 dB, 33.5 dB
+     - Supply rejection
    * - ff, -20 C, 1.98 V
-     - 0.65 %
-     - 28 Ohm
-     - 94 Ohm
-     - 54, 66, 75 deg
-     - 72 mV (flip MF2)
-     - 29; 37.4 dB, 33.9 dB
+     - 0.76 %
+     - 16 Ohm
+     - 47 Ohm
+     - 58, 75, 78 deg
+     - 58 mV
+     - 29; 40.2 dB, 36.1 dB
+     - 39.6 dB
    * - ss, passives low, 27 C
-     - 0.66 %
-     - 32 Ohm
-     - 104 Ohm
-     - 53, 66, 75 deg
-     - 54 mV (flip MF2)
-     - 30; 39.4 dB, 35.2 dB
+     - 0.81 %
+     - 21 Ohm
+     - 57 Ohm
+     - 57, 74, 78 deg
+     - **39 mV** (p copy M3, 0 uA)
+     - 29; 37.3 dB, 34.7 dB
+     - 37.7 dB
    * - ff, passives high, 27 C
-     - 0.60 %
-     - 43 Ohm
-     - 136 Ohm
-     - 56, 67, 73 deg
-     - **25 mV** (MCN)
-     - 2; 39.2 dB, 33.9 dB
+     - 0.74 %
+     - 22 Ohm
+     - 81 Ohm
+     - 59, 77, 76 deg
+     - 57 mV
+     - 1; 37.5 dB, 34.3 dB
+     - 38.0 dB
 
-The n copy's cascode MCN stands under z, which sits at 0.44-0.46 V at 8 uA
-where R_z is high; where the transistors are also fast or hot its V_GS is low,
-so the copy node cn rises and MCN keeps only 8 mV over V_DSAT. It is still
-saturated, and every row of the specification holds there. Lowering vcn would
-take the same margin from the shunt and copy at ff_hot, which keep 67 mV, so
-both cases are listed rather than mended.
+With ss devices and low passives the search now picks code 29, two codes
+from the end, where it picked 30 before the trim law moved (note 4.8). The
+p copy's M3 under MCP, now on vcz, has the least margin there at 0 uA
+(note 2.17).
 
 6.1 Input impedance of the extracted core below 30 kHz
 -------------------------------------------------------
