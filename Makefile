@@ -127,7 +127,7 @@ model-params: netlist layout
 # A 2 s record on the model at tt, at the code that the tt search picks:
 # 4 uA with a 1 % beat at 1.2 Hz, a 2 uA carrier at 127.3 kHz and 10 mV of
 # 1 MHz ripple on the supply.
-RECORD_CODE ?= 13
+RECORD_CODE ?= 12
 
 long-record:
 	@mkdir -p $(BUILD)/record
