@@ -109,8 +109,9 @@ The first table lists the faults of the first review.
      - Separate ngspice sessions per trim code would cost about 26 min.
      - medium
      - Each search runs inside one session (benches/trim_search.inc).
-     - .ci/run prints its wall time: 1064 s on 8 cores for the whole of CI,
-       with the model bench, the logic, the flow and the four faults.
+     - .ci/run prints its wall time: 1944 s on 8 cores for the whole of CI,
+       at five corners, with the model bench, the logic, the flow, the four
+       faults and the schematic rows.
 
 The second table lists the cases of the second reading.
 

@@ -16,11 +16,20 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 
-# corners as the datasheet's operating conditions name them
+# corners as the datasheet's operating conditions name them; at 27 C
+# ss_hot_low is the same circuit as ss_cold
 CORNERS = {
-    "tt":      "tt (tt, 1.80 V)",
-    "ss_cold": "ss_cold (ss, 1.62 V)",
-    "ff_hot":  "ff_hot (ff, 1.98 V)",
+    "tt":         "tt (tt, 1.80 V)",
+    "ss_cold":    "ss_cold, ss_hot_low (ss, 1.62 V)",
+    "ff_hot":     "ff_hot (ff, 1.98 V)",
+    "ff_hot_low": "ff_hot_low (ff, 1.62 V)",
+}
+
+# the model bench runs at each corner's own temperature
+MODEL_CORNERS = {
+    "tt":      "tt (27 C)",
+    "ss_cold": "ss_cold (-20 C)",
+    "ff_hot":  "ff_hot (85 C)",
 }
 
 
@@ -84,7 +93,7 @@ def centre_plot(run, out):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.0, 3.4), dpi=100)
     codes = np.arange(32)
-    for corner, label in CORNERS.items():
+    for corner, label in MODEL_CORNERS.items():
         folder = os.path.join(run, "spec", "model", corner)
         with open(os.path.join(folder, "model.log")) as log:
             model = model_bench.parse_centres(log.read(), "centre")
