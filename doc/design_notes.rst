@@ -425,8 +425,13 @@ is fixed by z at 8 uA, R3's drop and the two V_DSAT, and the drop along RDN
 moves with the resistor corner the wrong way for both (higher vcz at the
 slow corner, where MCN needs it lower). An offset line from an ideal quiet
 source, swept in a scratch copy, balanced the two at 37 mV (30 mV offset)
-and could not reach 50 mV for both. Row ``sat_margin`` stands in
-signoff/pending with 38.7 mV. A line whose drop does not follow the resistor
+and could not reach 50 mV for both. Halving the copy and shunt
+degeneration (R2, R3 and the replica RN5, schematic, scratch copy) lowered
+the whole stack by 50 mV, which the tap could share out, but the fold sink
+MS fell to 40 mV at ss_hot_low and the noise rose to 1.09 nA at ff_hot_low,
+over the specification's 1 nA. Row ``sat_margin`` stands in signoff/pending
+with 38.7 mV after these three attempts (the offset sweep, the wider MCN,
+the lighter degeneration). A line whose drop does not follow the resistor
 corner, or a larger z at 8 uA, is what is left to try.
 
 3. Output buffer
