@@ -136,7 +136,7 @@ long-record:
 	vvp -n $(BUILD)/record/tb_record.vvp +ammnotch_params=model/params/tt.txt \
 	  +code=$(RECORD_CODE) +trace=$(BUILD)/record/trace.txt > $(BUILD)/record/record.txt
 	@grep -E '^[a-z_]+ = ' $(BUILD)/record/record.txt
-	$(PYTHON) scripts/plot_record.py $(BUILD)/record/trace.txt doc/img/long_record.png
+	$(PYTHON) scripts/plot_record.py $(BUILD)/record/trace.txt doc/img/long_record.png $(RECORD_CODE)
 
 # Depth split of the datasheet: the model with one imperfection at a time,
 # from the block benches at tt, nominal and in each of 30 mismatch samples

@@ -12,13 +12,20 @@ buffered voltage, vout = vref - 50 kOhm x I_pd in the pass band. It runs from
 a 1.8 V supply shared with digital logic.
 
 The core is a current differencing buffered amplifier. Its p and n inputs are
-folded flipped voltage followers, which hold both inputs near 0.69 V
-(0.64-0.75 V over the corners) with tens of ohms of input impedance, so the
-photodiode stays reverse-biased up to 8 uA. A second-order current-mode
-network splits the photocurrent between the inputs. The p input takes I_p
-through R1 in parallel with C1 and the n input takes I_n through R2 in series
-with C2. The core copies both currents into z with opposite signs, so z
-receives I_n - I_p, and a class-AB buffer drives vout from z and R_z.
+folded flipped voltage followers, which hold both inputs near 0.70 V
+(0.64-0.75 V over the corners at 0 uA) with 12-33 Ohm of input impedance at
+10 kHz, so the photodiode stays reverse-biased up to 8 uA. Each follower sits
+in its own p-well on its input pin, and the deep n-well around it is tied to
+that p-well. A second-order current-mode network splits the photocurrent
+between the inputs. The p input takes I_p through R1 in parallel with C1 and
+the n input takes I_n through R2 in series with C2. The core copies both
+currents into z with opposite signs, so z receives I_n - I_p, and a class-AB
+buffer drives vout from z and R_z.
+
+C_z, 10 pF of unit MIMs across R_z, puts a pole at z near 300 kHz at tt
+(tau_z 0.52-0.54 us). z is where the core's supply paths add up, and the pole
+filters them before the buffer. The model carries the pole as tau_z
+(section 8).
 
 With R1 = 50 kOhm, R2 = 25 kOhm, C1 = 25 pF and C2 = 50 pF the network meets
 R1 C2 = R1 C1 + R2 C2 and has a null at 127.3 kHz with Q = 0.25. At the null
@@ -51,13 +58,14 @@ The pins of the subcircuit ``ammnotch`` are listed below in their order.
      - buffered output, 2 pF load
    * - vref
      - in
-     - 0.9 V reference, carries the R_z current (at most 8 uA)
+     - 0.9 V reference, carries the R_z current (at most 8 uA) and holds the
+       bottom plates of C_z
    * - iref
      - in
      - 5 uA bias current into the IP
    * - trim0-trim4
      - in
-     - static trim code at vdd levels, 1 puts a segment in, nominal code 12
+     - static trim code at vdd levels, 1 puts a segment in, reset code 12
    * - vdd, vss
      - supply
      - 1.62-1.98 V
@@ -65,8 +73,9 @@ The pins of the subcircuit ``ammnotch`` are listed below in their order.
 3. Operating conditions
 =======================
 
-Every row is judged at the corners below unless it names fewer. Resistors and
-MIM capacitors move with process.
+Every row is judged at the five corners below unless it names fewer.
+Resistors and MIM capacitors move with process. At 27 C, where the trim code
+is chosen, ss_cold and ss_hot_low are the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +95,19 @@ MIM capacitors move with process.
      - 1.62 V
      - -20 C
      - high
+   * - ss_hot_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
    * - ff_hot
      - ff
      - 1.98 V
+     - 85 C
+     - low
+   * - ff_hot_low
+     - ff
+     - 1.62 V
      - 85 C
      - low
 
@@ -99,9 +118,10 @@ MIM capacitors move with process.
 --------
 
 The figures of this datasheet come from the runs below, all on the sources of
-the commit that carries it. In runs A, C and D the transistor core is its
-capacitance-only extraction, and the passive network, R_z and the trim
-drivers are schematics with estimated wire loads.
+the commit that carries it. In runs A, B and D the transistor core is its
+capacitance-only extraction (Magic, no wire resistance). In run C the core is
+its schematic. In runs A, C and D the passive network, R_z with C_z and the
+trim drivers are schematics with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +131,8 @@ drivers are schematics with estimated wire loads.
      - What it simulates
    * - A
      - ``signoff run signoff/ammnotch.toml``
-     - every bench at the three corners, 30 mismatch samples where a row
-       asks for them, the model, the logic and the flow
+     - every bench at the five corners on the extracted core, 30 mismatch
+       samples where a row asks for them, the model, the logic and the flow
    * - B
      - ``signoff run signoff/core.toml``
      - DRC, LVS and the buffer gain row on the drawn core
@@ -122,17 +142,25 @@ drivers are schematics with estimated wire loads.
        schematic transistors
    * - D
      - ``make depth-split``
-     - the model with one imperfection at a time, 30 samples at tt
+     - the model with one imperfection at a time, parameters from the block
+       benches of the extracted core, nominal and 30 samples at tt
    * - E
      - ``make long-record``
-     - the model alone, 2 s at tt
+     - the model alone, 2 s at tt, code 12
+
+The sign-off tool prints the rows of run A as met or missed "on the
+schematic", although every bench netlist of that run holds the core as
+extracted by Magic and only the other cells as schematics.
+``make crossings`` ran the shortest bench of each block at the crossings of
+the specification's ranges, outside CI, on the extracted core. Its results
+are in doc/design_notes.rst, section 6.
 
 4.2 Specification rows
 ----------------------
 
-The rows of the specification are given below with their worst figure. The
-trim code is the one that a search at 27 C and 4 uA picks at each corner
-(13 at tt, 2 at ss_cold, 29 at ff_hot).
+The rows of the ammnotch specification are given below with their worst
+figure. The trim code is the one that a search at 27 C and 4 uA picks at each
+corner (12 at tt, 1 at ss_cold and ss_hot_low, 29 at ff_hot and ff_hot_low).
 
 .. list-table::
    :header-rows: 1
@@ -145,82 +173,82 @@ trim code is the one that a search at 27 C and 4 uA picks at each corner
      - Netlist
      - Run
    * - atten_trimmed: 127.3 kHz against 10 kHz, trimmed, 27 C
-     - 37.4 dB
+     - 37.1 dB
      - at least 30 dB
-     - ff_hot
-     - extracted
+     - tt, 8 uA
+     - extracted core
      - A
    * - atten_code_held: the same, code held, -20 C and 85 C
-     - 33.9 dB
+     - 34.0 dB
      - at least 20 dB
-     - ff_hot, -20 C
-     - extracted
+     - tt, -20 C, 8 uA
+     - extracted core
      - A
    * - depth_untrimmed_mismatch: depth at the own centre, 30 samples
-     - 41.7 dB
+     - 41.0 dB
      - at least 22 dB
-     - tt
+     - tt, sample 27
      - schematic
      - C
    * - psrr: supply rejection, DC to 1 MHz
-     - 34.0 dB
+     - 34.5 dB
      - at least 34 dB
-     - tt, 8 uA, 1 MHz
-     - extracted
+     - ss_cold, 8 uA, 1 MHz
+     - extracted core
      - A
    * - buffer_gain_error: 0.5-1.1 V, 1.62 V
-     - 0.67 %
+     - 0.82 %
      - at most 2 %
-     - ss_cold
-     - extracted
+     - ss_hot_low
+     - extracted core
      - A, B
    * - noise: input-referred, 0.5 Hz-10 kHz
-     - 0.90 nA
+     - 0.907 nA
      - at most 1 nA
      - ff_hot
-     - extracted
-     - A
+     - schematic
+     - C
    * - supply_current: 0 and 8 uA
-     - 95.3 uA
+     - 99.7 uA
      - at most 120 uA
-     - tt
-     - extracted
+     - tt, 0 uA
+     - extracted core
      - A
    * - main_typical: carrier rejection in the time domain
-     - 53.7 dB
+     - 49.3 dB
      - at least 30 dB
      - tt
-     - extracted
+     - extracted core
      - A
    * - main_every_corner
-     - 38.6 dB
+     - 36.1 dB
      - at least 20 dB
      - ff_hot
-     - extracted
+     - extracted core
      - A
    * - transres_typical: pass-band transresistance
-     - 49.9 kOhm
+     - 49.8 kOhm
      - 47.5-52.5 kOhm
      - tt
-     - extracted
+     - extracted core
      - A
    * - transres_every_corner
-     - 44.2-55.4 kOhm
+     - 43.9-58.1 kOhm
      - 40-60 kOhm
-     - ff_hot, ss_cold
-     - extracted
+     - ff_hot_low, ss_hot_low
+     - extracted core
      - A
    * - stability_fvf_p, stability_fvf_n, stability_buffer
-     - 52.8, 66.2, 74.3 deg
+     - 56.0, 74.9, 76.6 deg
      - at least 45 deg
-     - ff_hot, ff_hot, tt
-     - extracted
+     - ff_hot_low, ff_hot_low, ss_hot_low
+     - extracted core
      - A
    * - model_centre: model against transistors, 32 codes, 0, 4 and 8 uA
-     - 0.37 %
+     - 0.23 %
      - at most 3 %
-     - ff_hot, code 1, 8 uA
-     - model and extracted
+     - ff_hot_low, code 1, 8 uA
+     - model and extracted core
      - A
    * - logic_reset, logic_bench: failed checks
      - 0, 0
@@ -235,114 +263,173 @@ trim code is the one that a search at 27 C and 4 uA picks at each corner
      - routed
      - A
    * - psrr_1meg (stretch, gates nothing)
-     - 34.0 dB
+     - 34.5 dB, missed
      - at least 40 dB
-     - tt, 8 uA
-     - extracted
+     - ss_cold, 8 uA
+     - extracted core
      - A
    * - depth_untrimmed_mismatch_30 (stretch)
-     - 41.7 dB
+     - 41.0 dB
      - at least 30 dB
-     - tt
+     - tt, sample 27
      - schematic
      - C
 
-Run A also holds the depth row on the extracted core, where it gives
-41.2 dB. The supply rejection meets its limit with no margin at tt, and the
-40 dB stretch figure is missed.
+Run A also holds the depth and noise rows on the extracted core, where they
+give 40.8 dB (tt, sample 11) and 0.905 nA (ff_hot, 0 uA). Supply rejection is
+worst at 1 MHz at every corner and current, so rows psrr and psrr_1meg read
+the same figure. It meets the specification's 34 dB by 0.5 dB at ss_cold,
+and the 40 dB stretch figure is missed at every corner at 8 uA.
 
-4.3 Input stage and trim
-------------------------
+4.3 Project rows
+----------------
 
-The project's own rows on the input stage and the trim are given below, all
-from run A on the extracted core.
+The project's own rows on the input stage, the operating point, the supply
+rejection margin and the trim are given below, all from run A on the
+extracted core. The three rows marked missed stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - Worst
      - Limit
-   * - Input impedance at 10 kHz, 0-8 uA, p and n
-     - 39.0 Ohm (p, ff_hot)
+   * - Input impedance at 10 kHz, 0-8 uA, p and n (zin_p_10k, zin_n_10k)
+     - 33.0 Ohm (p), 19.0 Ohm (n), ss_hot_low, 8 uA
      - at most 50 Ohm
-   * - Input impedance at 127.3 kHz
-     - 304 Ohm
+   * - Input impedance at 127.3 kHz (zin_127k, zin_n_127k)
+     - 332 Ohm (p, ss_hot_low, 8 uA), 229 Ohm (n, ff_hot_low)
      - at most 1 kOhm
-   * - p/n impedance difference at 127.3 kHz
-     - 125 Ohm
-     - at most 200 Ohm
-   * - Least V_DS - V_DSAT in bias, fvf_in and zout
-     - 67 mV (ff_hot)
+   * - p/n impedance difference at 127.3 kHz (zin_dz_127k)
+     - 110 Ohm (ss_hot_low, 8 uA), missed
+     - at most 100 Ohm
+   * - Least V_DS - V_DSAT in bias, fvf_in and zout (sat_margin)
+     - 38.7 mV (ss_hot_low, MCN), missed
      - at least 50 mV
-   * - Photodiode node, lowest
-     - 0.137 V (ff_hot, code 29, 8 uA)
+   * - Photodiode node, lowest (iin_floor)
+     - 0.131 V (ff_hot_low, code 29)
      - at least 0.1 V
-   * - The same, mean less three sigma, 30 samples
-     - 0.125 V (ff_hot)
+   * - The same at 8 uA, mean less three sigma, 30 samples
+       (iin_floor_mismatch)
+     - 0.122 V (ff_hot)
      - at least 0.1 V
-   * - Trim step error, whole circuit
+   * - DC error of vout against vref - R_z I_pd, share of 0.4 V (dc_error)
+     - 0.79 % (ss_hot_low)
+     - at most 1 %
+   * - Change of vout over 30 us from the operating point, 8 uA
+       (op_hold_vout)
+     - 1.1e-6 mV (tt)
+     - at most 4 mV
+   * - Change of the supply current over the same 30 us (op_hold_supply)
+     - 1.5e-7 % (tt)
+     - at most 1 %
+   * - Supply rejection with 3 dB over the specification's limit
+       (psrr_margin)
+     - 34.5 dB (ss_cold, 8 uA), 36.4 dB (ss_hot_low, 8 uA), missed
+     - at least 37 dB
+   * - Trim step error, whole circuit (trim_step_error)
+     - 0.072 LSB (ff_hot_low)
+     - at most 0.3 LSB
+   * - Trim step error, network alone (trim_step_error_levels)
      - 0.068 LSB (ff_hot)
      - at most 0.3 LSB
-   * - Trim step error, network alone
-     - 0.063 LSB (ff_hot)
-     - at most 0.3 LSB
    * - Codes between the search's code and the end of the range, 30 samples
-     - 2
+       (trim_code_margin)
+     - 1 (ss_cold, every sample), 2 (ff_hot)
      - at least 1
+
+The p minus n copy lag is 0.9-3.3 deg over 0-8 uA at the five corners (core
+bench, run A), against a design budget of 0.6 deg. Every attenuation row is
+met with it.
 
 5. Depth
 ========
 
-The untrimmed depth at the notch's own centre is limited by four causes. Each
-was taken from the model with that cause alone and the others ideal, from the
-block benches of each of 30 mismatch samples at tt (run D, code 12, 4 uA).
-The ideal network meets the notch condition exactly, and an ideal core has
-no input impedance and equal p and n paths.
+The untrimmed depth at the notch's own centre is limited by the causes below.
+Each was taken from the model with that cause alone and the others ideal,
+from the block benches of the extracted core in each of 30 mismatch samples
+at tt (run D, code 12, 4 uA). The ideal network meets the notch condition
+exactly, and an ideal core has no input impedance and equal p and n paths.
 
 .. list-table::
    :header-rows: 1
 
    * - Cause
      - Source of its parameters
-     - Worst depth
+     - Worst of 30 samples
    * - Unit mismatch of R1, R2, C1 and C2, with the switches and wire loads
      - network bench, every sample
-     - 60.2 dB
+     - 59.9 dB depth
    * - p/n current-gain mismatch, ratio and lag
      - core bench, every sample
-     - 40.2 dB
+     - 40.95 dB depth
    * - Input impedance of p and n
      - core bench, every sample
-     - 65.1 dB
-   * - Residual trim error: the search's centre misses 127.3 kHz by up to
-       0.16 %
+     - 80.0 dB depth
+   * - Pole at z, set by R_z, C_z and the core's load on z (tau_z)
+     - core bench, every sample
+     - no limit on depth
+   * - Residual trim error, the centre of code 12 off 127.3 kHz by
+       0.20-0.89 % (0.61 % nominal)
      - model centres of every code
-     - 62.8 dB at 127.3 kHz
+     - 50.0 dB attenuation at 127.3 kHz
 
-The first three residues add to 39.3 dB where their phases align, and the
-model with all of them at once gives 40.4 dB in its worst sample. The
-whole circuit's mismatch run gives 41.7 dB on schematic transistors (run C)
-and 41.2 dB on the extracted core (run A), so the p/n current-gain mismatch
-sets the depth. The residual trim error applies to the attenuation at
-127.3 kHz, not to the depth at the own centre.
+The pole at z is a factor common to both paths after they meet at z, so it
+does not move the null and is kept in every variant of the split. It does
+add roll-off at 127.3 kHz against 10 kHz to every attenuation figure of this
+datasheet, 0.45-1.2 dB over the corners and 0.7 dB at tt (doc/design_notes.rst,
+note 4.7).
+
+The first three residues add to 40.5 dB where their phases align, and the
+model with all of them at once gives 40.5 dB in its worst sample. The whole
+circuit's mismatch run gives 41.0 dB on schematic transistors (run C) and
+40.8 dB on the extracted core (run A), so the p/n current-gain mismatch sets
+the depth. The residual trim error applies to the attenuation at 127.3 kHz,
+not to the depth at the own centre. An ideal notch that misses the carrier by
+the nominal 0.61 % gives 56.4 dB at 127.3 kHz (run D, nominal parameters).
 
 6. Area
 =======
 
-The drawn core is 196.0 um by 194.9 um (38,304 um2, run B). The passive
-network, R_z and the trim drivers are not drawn. The trim register takes
-379 um2 of cells in a 50 um by 50 um block (run A, flow). The area is
-reported, not bound.
+The drawn core is 196.28 um by 202.36 um in its GDS, 39,717 um2 (run B,
+core.area_um2). The passive network, R_z with C_z and the trim drivers are
+not drawn. The trim register takes 379 um2 of cells in a 50 um by 50 um block
+(run A, flow). The area is reported, not bound.
 
 7. Trim and trim register
 =========================
 
-R1 and R2 scale by k(code) = 0.77 + 0.02 code. R1 is 38.5 kOhm fixed plus
-segments of 1, 2, 4, 8 and 16 kOhm that are in while their bit is 1, so
-50 kOhm lies half a code below the nominal code 12. R2 is two copies of the
-R1 string in parallel. The code is chosen once at 27 C, as
-the code of deepest attenuation at 127.3 kHz at 4 uA.
+R1 and R2 scale by k(code) = 0.77 + 0.02 code. R1 = 38.5 kOhm + code x
+1 kOhm, built as 38.5 kOhm fixed plus segments of 1, 2, 4, 8 and 16 kOhm that
+are in while their bit is 1, so 50 kOhm lies half a code below the reset code
+12. R2 is two copies of the R1 string in parallel. The code is chosen once at
+27 C, as the code of deepest attenuation at 127.3 kHz at 4 uA. The codes that
+this search picks on the extracted core (trim bench, run A) are listed below
+with the attenuation that they give at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 27 C
+     - Code
+     - Codes to the end of the range
+     - Attenuation at 0, 4 and 8 uA
+   * - tt
+     - 12
+     - 12
+     - 69.9, 49.4, 37.1 dB
+   * - ss_cold, ss_hot_low
+     - 1
+     - 1
+     - 56.6, 53.6, 37.6 dB
+   * - ff_hot
+     - 29
+     - 2
+     - 48.9, 45.7, 40.2 dB
+   * - ff_hot_low
+     - 29
+     - 2
+     - 49.6, 45.8, 39.5 dB
 
 The register ``trim_reg`` (rtl/trim_reg.sv) holds the code on the SoC's
 digital side. Its ports are listed below.
@@ -374,8 +461,8 @@ output, and the self-checking testbench around the register and the model,
 which loads codes and checks that the model's notch follows the trim law
 within half a step (run A, bench logic). It goes through the kit's stock
 OpenROAD flow on sky130hd with no routing or antenna violation. Its worst
-slack with a 5 % derate is 6.19 ns for setup and 0.196 ns for hold,
-each corner timed on its own.
+slack with a 5 % derate is 6.19 ns for setup and 0.196 ns for hold, each
+corner timed on its own (run A, bench flow).
 
 8. Real-number model
 ====================
@@ -383,12 +470,12 @@ each corner timed on its own.
 The model ``ammnotch`` (model/ammnotch.sv) has the ports below. It steps at
 a fixed interval, T_STEP (20 ns unless overridden), and reads its parameters
 from a text file, PARAMS or the plusarg ``+ammnotch_params``. The files for
-the three corners are in model/params/, written by ``make model-params`` from
-the block benches of the extracted core. The values that depend on the
-photocurrent follow its average over TAU_OP (5 ms unless overridden), which
-starts at the first photocurrent. A shorter TAU_OP lets a 2 uA carrier move
-them at 127.3 kHz, which the model's piecewise update turns into a false
-carrier residue.
+tt, ss_cold and ff_hot are in model/params/, written by ``make model-params``
+from the block benches of the extracted core, and they equal the files that
+run A's model bench wrote. The values that depend on the photocurrent follow
+its average over TAU_OP (5 ms unless overridden), which starts at the first
+photocurrent. A shorter TAU_OP lets a 2 uA carrier move them at 127.3 kHz,
+which the model's piecewise update turns into a false carrier residue.
 
 .. list-table::
    :header-rows: 1
@@ -412,22 +499,52 @@ carrier residue.
 The model's body is the network's equations with the photodiode's 20 pF and
 R_s, the p and n input impedances folded into the branches at each code's
 centre, a first-order lag on the p copy set by the measured ratio and lag,
-R_z with the pole that C_z sets at z, the buffer's gain, and a supply
-transfer fitted at DC and 1 MHz. Each is discretised by the bilinear
+R_z, a first-order pole 1 / (1 + s tau_z) at z, the buffer's gain, and a
+supply transfer fitted at DC and 1 MHz. Each is discretised by the bilinear
 transform. The supply transfer is added at vout, since its bench figures
-already hold the pole at z. The parameters come from block
-benches at the same corner, never from the whole circuit. The network bench
-gives the branch elements of every code with the switch gates driven from
-the code bits. The core bench, with the network attached at code 12, gives
-the input impedances, the p/n ratio and lag, the copy gain, R_z, the time
-constant of z (from the impedance at z at 320 kHz), the buffer's gain and
-the supply's transfer, each at 0, 4 and 8 uA.
+already hold the pole at z. The parameters come from block benches at the
+same corner, never from the whole circuit. The network bench gives the
+branch elements of every code with the switch gates driven from the code
+bits. The core bench, with the network attached at code 12, gives the input
+impedances, the p/n ratio and lag, the copy gain, R_z, the buffer's gain and
+the supply's transfer, each at 0, 4 and 8 uA. It also injects a test current
+into z and reads tau_z from the impedance at z at 320 kHz. tau_z comes out
+about 5 % above R_z C_z, because the core loads z too, and the model applies
+the mean of the three operating points.
 
-The model's centre lies within 0.37 % of the extracted circuit's at
-every code at 0, 4 and 8 uA (run A, bench model). Per corner the worst
-errors are 0.26 % at tt, 0.24 % at ss_cold and 0.37 % at ff_hot.
+The model's centre against the extracted circuit's, worst over the 32 codes
+at 0, 4 and 8 uA, and tau_z at 0, 4 and 8 uA are listed below for each
+corner (run A, bench model, each corner at its own temperature).
 
-A 2 s record on the model at tt, code 13, stepped at 50 ns, with 4 uA
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centre error
+     - Worst at
+     - tau_z
+   * - tt
+     - 0.096 %
+     - code 0, 8 uA
+     - 0.527, 0.517, 0.542 us
+   * - ss_cold
+     - 0.142 %
+     - code 7, 8 uA
+     - 0.651, 0.664, 0.668 us
+   * - ss_hot_low
+     - 0.125 %
+     - code 15, 4 uA
+     - 0.687, 0.684, 0.706 us
+   * - ff_hot
+     - 0.217 %
+     - code 3, 8 uA
+     - 0.413, 0.413, 0.420 us
+   * - ff_hot_low
+     - 0.227 %
+     - code 1, 8 uA
+     - 0.412, 0.413, 0.419 us
+
+A 2 s record on the model at tt, code 12, stepped at 50 ns, with 4 uA
 carrying a 1 % beat at 1.2 Hz, a 2 uA carrier at 127.3 kHz and 10 mV of
 1 MHz ripple on the supply, gives the figures below (run E, model). The beat
 is read below 300 Hz and the carrier and ripple by lock-in over the last
@@ -438,43 +555,48 @@ is read below 300 Hz and the carrier and ripple by lock-in over the last
 
    * - Figure
      - Value
-   * - Beat at vout, peak to peak
+   * - Beat (pulse) at vout, peak to peak
      - 2.00 mV
    * - Carrier left at vout
-     - 10.4 uV, -45.7 dB against the beat
+     - 328.9 uV, -15.7 dB against the beat
    * - Ripple left at vout
-     - 18.2 uV, -40.8 dB against the beat
+     - 81.8 uV, -27.8 dB against the beat
 
-The carrier figure is the model's and is optimistic. The model's null at
-tt, code 13, 4 uA leaves 80.1 dB of attenuation at 127.3 kHz (bench
-depth_split, nominal parameters, ``make depth-split``), where the extracted
-circuit's AC response gives 62.7 dB (trim bench, run A) and its time-domain
-bench 53.7 dB (tran bench, run A). The model holds the centre to its limit,
-but its null is deeper than the circuit's, and it does not model the
-carrier's large-signal modulation of the copy lag.
+Code 12 is the code that the 27 C search picks at tt on the extracted core.
+It leaves the model's centre 0.61 % above 127.3 kHz at 4 uA (run D,
+nominal parameters), which lowers the attenuation at 127.3 kHz and
+raises the carrier left at vout. The model at tt, code 12, 4 uA gives 51.8 dB
+of depth at its own centre but 49.1 dB of attenuation at 127.3 kHz (run D,
+nominal parameters), where the extracted circuit's AC response gives 49.4 dB
+(trim bench, run A) and its time-domain bench 49.3 dB (tran bench, run A).
+The model does not describe the carrier's large-signal modulation of the
+copy lag.
 
 9. Curves
 =========
 
-The trimmed response at 4 uA at each corner, at 27 C, is shown below
-(``doc/img/response.png``, from the trim bench of run A).
+The trimmed response at 4 uA at 27 C, each corner at its searched code, is
+shown below (``doc/img/response.png``, from the trim bench of run A,
+extracted core). The legend names the corners with their process and supply.
+ss_cold and ss_hot_low share one curve, because at 27 C they are the same
+circuit. The notch lies at 127.3 kHz at every corner.
 
 .. image:: img/response.png
 
 The notch centre against the trim code at 4 uA, for the model and the
-extracted circuit at each corner, is shown below (``doc/img/centre_code.png``,
-from the model bench of run A).
+extracted circuit at tt, ss_cold and ff_hot, each at its own temperature, is
+shown below (``doc/img/centre_code.png``, from the model bench of run A).
 
 .. image:: img/centre_code.png
 
 The long record of section 8 is shown below (``doc/img/long_record.png``,
-run E).
+run E, model, code 12).
 
 .. image:: img/long_record.png
 
 The time-domain bench at tt, with a supply ramp, an 8 uA step and then 4 uA
 with a 0.5 uA, 10 kHz tone and a 2 uA carrier, is shown below
-(``doc/img/tran_tt.png``, from the tran bench of run A).
+(``doc/img/tran_tt.png``, from the tran bench of run A, extracted core).
 
 .. image:: img/tran_tt.png
 
@@ -498,26 +620,31 @@ The blocks of the IP and their sources are listed below.
      - xschem/bias.sch
      - NMOS lines from the 5 uA reference, PMOS lines from PMOS diodes at
        vdd, the follower source line from a replica loop, the filtered input
-       level, cascode lines from replicas, 22 uA
+       level, cascode lines from replicas, and vcz, one RDN unit below vcn,
+       for both copy cascodes
    * - fvf_in (two)
      - xschem/fvf_in.sch
      - folded flipped voltage follower with a degenerated shunt and a 1:1
-       copy (W/L 96/6, common-centroid), follower in its own p-well
+       copy (W/L 96/6, common-centroid), follower in its own p-well with its
+       deep n-well tied to it
    * - zout
      - xschem/zout.sch
-     - copy cascodes and the degenerated PMOS flip of the p copy into z
+     - copy cascodes MCP and MCN on vcz and the degenerated PMOS flip of the
+       p copy into z
    * - buffer
      - xschem/buffer.sch
      - class-AB unity follower of two complementary differential FVF cells,
-       16 uA
+       mirror MND and MNO at L = 2 um, nb unit current doubled
    * - core
      - xschem/core.sch, drawn by layout/\*.tcl
-     - the four blocks above, DRC and LVS clean
+     - the four blocks above, with the routing channel grouped by reference
+       between vdd and vss shields and a second capacitor on pa, DRC and LVS
+       clean
    * - notch_rc, rz
      - spice/notch_rc.spice, spice/rz.spice (typed out by
        scripts/passives.py)
      - R_s, trimmed R1 and R2 strings with NMOS bypass switches, C1 and C2
-       of unit MIMs, R_z
+       of unit MIMs, R_z with C_z (eight unit MIMs, 10 pF)
    * - trim_drv
      - xschem/trim_drv.sch
      - five inverters on an RC-filtered supply
@@ -531,13 +658,51 @@ The blocks of the IP and their sources are listed below.
 11. Verification status
 =======================
 
-Every binding row of the specification is met, with the core extracted and
-the depth row on schematic transistors. Supply rejection meets its limit with
-no margin at tt, and the 40 dB stretch row is missed. The four planted
-faults are caught in runs A and B: a missing via and a wrong source label in
-the core, the trim drivers' outputs for bits 3 and 4 exchanged (row
-model_centre), and a wrong reset code of the trim register (row logic_reset).
-The p minus n lag varies by about 2 deg over 0-8 uA against a design budget
-of 0.6 deg, with every attenuation row met. The corner crossings and their
-misses of project rows are in doc/design_notes.rst, section 6. The open items
-are listed in signoff/pending.
+Every binding row of the ammnotch specification is met, with the core
+extracted (run A) and the depth and noise rows also on schematic transistors
+(run C). The stretch row psrr_1meg is missed and gates nothing (section 4.2).
+Run B passes DRC, LVS (128 devices and 7 ports) and the buffer gain row on
+the drawn core, and ends SIGNOFF PASS. Run A ends SIGNOFF OPEN, because its
+spec check passes 32 of 35 rows.
+
+The three rows that run A misses are project rows. Each stands in
+signoff/pending with its figure, as listed below (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - psrr_margin
+     - 34.5 dB at ss_cold and 36.4 dB at ss_hot_low, 8 uA, 1 MHz, after
+       three attempts (doc/design_notes.rst, note 2.16)
+     - at least 37 dB
+   * - sat_margin
+     - 38.7 mV at ss_hot_low (MCN at 8 uA), 42.9 mV at ff_hot and 40.4 mV
+       at ff_hot_low (n copy M3), every device saturated (note 2.17)
+     - at least 50 mV
+   * - zin_dz_127k
+     - 110 Ohm at ss_hot_low, 8 uA, where the p shunt runs at 4 uA and its
+       loop gain at 127.3 kHz drops
+     - at most 100 Ohm
+
+signoff/pending also lists the p minus n lag of 0.9-3.3 deg against the
+0.6 deg design budget, with every attenuation row met (37.1 dB worst, tt,
+8 uA), and the sign-off tool's simulation of the depth and noise rows on the
+extracted core, which run C repeats on schematic transistors.
+
+The four planted faults are caught. In run B a missing via at the drain of
+the copy half M3B and a flip source labelled vdd each fail LVS. In run A the
+trim drivers' outputs for bits 3 and 4 exchanged move the model's centre by
+up to 18.5 % (ff_hot, row model_centre), and a wrong reset code of the trim
+register fails row logic_reset with a count of 16.
+
+Some checks were not run. Mismatch was simulated only where a row asks for
+it, on the extracted core in run A and on schematic transistors in run C.
+The extraction holds no wire resistance. Density and antenna rules were not
+run on the core. The model's supply rejection is quoted at 1 MHz only. At
+the crossings (``make crossings``, outside CI) row sat_margin is missed with
+39.1 mV at ss devices with low passives (p copy M3, 0 uA), and the stretch
+row psrr_1meg gives 37.7 dB there. Every other row that was run there is
+met. Those results are in doc/design_notes.rst, section 6.

@@ -311,7 +311,8 @@ substrate, which Magic extracts, now sits on p and n (about 25 fF each, to
 vss). The switch wells of notch_rc are written as their junction
 capacitance. Bench op_hold holds the point to 1e-6 mV at tt and
 ss_hot_low, and every whole-circuit bench prints vout's DC error against
-vref - R_z I_pd (row ``dc_error``, 0.23 % at tt and 0.44 % at ss_hot_low).
+vref - R_z I_pd (row ``dc_error``, 0.49 % at tt and 0.79 % at ss_hot_low
+in run A, where the copy cascodes sit on vcz).
 
 2.16 Supply rejection missed at the hot low-supply corners
 ---------------------------------------------------------
@@ -638,10 +639,11 @@ z is where the core's supply paths add up (note 2.16), and R_z alone left
 them unfiltered up to the buffer. Eight unit MIMs of the network (10 pF)
 now sit across R_z, top plates on z and bottom plates on vref, which the
 reference drives, so the bottom plates' 95 fF of parasitic load no node of
-the signal path. The pole at z is near 300 kHz (tau_z 0.53 us at tt, core
-bench), 249-422 kHz over the corners. It costs 0.05 % of the pass band at
-10 kHz, adds 0.4-1.0 dB of roll-off at 127.3 kHz to the attenuation figures,
-and the model carries it (note 8.7).
+the signal path. The pole at z is near 300 kHz at tt (tau_z 0.53 us, model
+core bench of run A) and at 230-384 kHz over the five corners (tau_z
+0.42-0.69 us). It costs under 0.1 % of the pass band at 10 kHz, adds
+0.45-1.2 dB of roll-off at 127.3 kHz to the attenuation figures (0.7 dB at
+tt), and the model carries it (note 8.7).
 
 4.8 Trim law half a code lower
 ------------------------------

@@ -12,8 +12,8 @@ import numpy as np
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: plot_record.py TRACE PNG", file=sys.stderr)
+    if len(argv) != 3 or not argv[2].isdigit():
+        print("usage: plot_record.py TRACE PNG CODE", file=sys.stderr)
         return 2
     try:
         data = np.loadtxt(argv[0], ndmin=2)
@@ -32,7 +32,7 @@ def main(argv):
     axis.set_ylim(1e3*np.min(slow[time > 0.2]) - 1.5, 1e3*np.max(slow[time > 0.2]) + 1.5)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Model at tt, code 13: 4 uA with a 1 % beat at 1.2 Hz, 2 uA carrier,"
+    axis.set_title(f"Model at tt, code {argv[2]}: 4 uA with a 1 % beat at 1.2 Hz, 2 uA carrier,"
                    " 10 mV of 1 MHz ripple", fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[1])
