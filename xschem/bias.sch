@@ -268,13 +268,13 @@ C {sky130_fd_pr/res_high_po.sym} 3600 -610 0 0 {name=RDN1 W=0.69 L=26.875 model=
 C {lab_pin.sym} 3600 -640 0 1 {name=l125 lab=vcn}
 C {lab_pin.sym} 3600 -580 0 1 {name=l181 lab=vcz}
 C {lab_pin.sym} 3580 -610 0 0 {name=l182 lab=vss}
-T {vcz, one unit (32 mV) below vcn, is MCN's own gate line, so that} 3640 -640 0 0 0.2 0.2 {}
-T {it keeps V_DS under z, which sits at 0.45 V at the hot low-supply corners} 3640 -615 0 0 0.2 0.2 {}
+T {vcz, one unit (32 mV) below vcn, gates both copy cascodes, so that} 3640 -640 0 0 0.2 0.2 {}
+T {MCN keeps V_DS under z, which sits at 0.45 V at the hot low-supply corners} 3640 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3600 -550 0 0 {name=RDN2 W=0.69 L=188.125 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3600 -520 0 1 {name=l126 lab=br}
 C {lab_pin.sym} 3580 -550 0 0 {name=l127 lab=vss}
-T {0.25 V over the replica keeps M2 and M3 50 mV} 3640 -565 0 0 0.2 0.2 {}
-T {above V_DSAT, and the copy cascode under fi, at every corner} 3640 -540 0 0 0.2 0.2 {}
+T {0.25 V over the replica keeps M2 about 55 mV or more} 3640 -565 0 0 0.2 0.2 {}
+T {above V_DSAT at every corner; M3 sits one unit lower} 3640 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 -450 0 0 {name=MN5 L=6 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -386,7 +386,7 @@ C {lab_pin.sym} 5420 -530 0 1 {name=l173 lab=nbb}
 C {lab_pin.sym} 5380 -500 0 0 {name=l174 lab=nbb}
 C {lab_pin.sym} 5420 -470 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 5420 -500 0 1 {name=l176 lab=vss}
-T {NMOS unit diode at vss} 5460 -510 0 0 0.2 0.2 {}
+T {NMOS unit diode at vss, W = 1: twice the buffer's unit current} 5460 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5400 -350 0 0 {name=CNBB L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

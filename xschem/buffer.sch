@@ -391,5 +391,5 @@ C {lab_pin.sym} 620 890 0 1 {name=l_mnt3_d lab=st}
 C {lab_pin.sym} 580 920 0 0 {name=l_mnt3_g lab=nb}
 C {lab_pin.sym} 620 950 0 1 {name=l_mnt3_s lab=nt3}
 C {lab_pin.sym} 620 920 0 1 {name=l_mnt3_b lab=vss}
-T {four double nb units in series: Ib/2 tail,} 670 900 0 0 0.2 0.2 {}
+T {four nb units in series: Ib/4 tail,} 670 900 0 0 0.2 0.2 {}
 T {which is the PMOS cell's whole bias} 670 925 0 0 0.2 0.2 {}
