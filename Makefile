@@ -189,14 +189,19 @@ buffer-bench: netlist
 	cd $(BUILD)/buffer_bench && ngspice -b run.spice > run.log 2>&1
 	@grep -E '^[a-z_]+ = ' $(BUILD)/buffer_bench/run.log
 
-# the shortest bench of each block at the corner crossings, outside CI
-CROSSINGS := ff_cold_high,ss_passives_low,ff_passives_high
+# the shortest bench of each block at the corner crossings, outside CI, and
+# supply rejection over the photocurrent walk at the low-supply cold crossings
+CROSSINGS      := ff_cold_high,ss_passives_low,ff_passives_high
+CROSSINGS_PSRR := tt_cold_low,ff_cold_low
 
 crossings: netlist layout
 	@mkdir -p $(BUILD)
 	signoff sim crossings/crossings.toml bufgain core sat trim stab psrr \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.txt; \
-	  status=$$?; cat $(BUILD)/crossings.txt; exit $$status
+	  status=$$?; cat $(BUILD)/crossings.txt; test $$status -eq 0 || exit $$status
+	signoff sim crossings/crossings.toml psrr \
+	  --corner $(CROSSINGS_PSRR) --samples 0 --out $(BUILD)/crossings_psrr > $(BUILD)/crossings_psrr.txt; \
+	  status=$$?; cat $(BUILD)/crossings_psrr.txt; exit $$status
 
 # main job: the whole circuit in the time domain at typical
 typical: netlist layout
