@@ -16,13 +16,15 @@ set buffer_devices {
     mc1    nfet_01v8   10.500  17.840  10     1    1   MC1
     mk     nfet_01v8   14.800  21.500   1     4    1   MK
     mnt    nfet_01v8   17.285  14.840   2     2    4   {MNT0 .. MNT3}
-    msab   nfet_01v8   21.865  20.840   4     2    2   {MSA, MSB}
+    msab   nfet_01v8   24.155  20.840   4     1    4   {MSA, MSB, MSB, MSA}
     mnf    nfet_01v8   29.590  20.840   4     2    1   MNF
     mns    nfet_01v8   30.735  14.840   2     2    2   {MNS, MNS1}
-    mvr    nfet_01v8   35.290  17.840  10     1    1   MVR
+    mvr    nfet_01v8   37.225  17.840  10     1    4   MVR
     mn3    nfet_01v8   43.500  14.840   2     2    1   MN3
-    ppair  pfet_01v8    8.095  30.500  10     1   10   {dummy, MP1B/MP2 ABBA, MP1A}
-    pdum   pfet_01v8   15.750  30.500  10     1    1   dummy
+    ppair  pfet_01v8    5.595  30.500  10     0.5 10   {dummy, MP1B/MP2 ABBA, MP1A}
+    pdum   pfet_01v8   10.500  30.500  10     0.5  1   dummy
+    pcas1  pfet_01v8   12.585  30.500  10     0.15 2   MCP1
+    pcas2  pfet_01v8   14.715  30.500  10     0.15 2   MCP2
     mp3    pfet_01v8   18.970  30.500   8     1    1   MP3
     mqd    pfet_01v8   22.000  30.500  10     1    2   MQD
     mqo    pfet_01v8   26.300  26.300   0.42  4    1   MQO
@@ -63,7 +65,7 @@ set buffer_caps {
 set buffer_pair_gates   {sn z z vout vout vout vout z z z z vout vout vout vout z z z an}
 set buffer_pair_strips  {sn sn q1 sn q2 sn q2 sn q1 sn q1 sn q2 sn q2 sn q1 sn an an}
 set buffer_ppair_gates  {sp z z vout vout vout vout z z z}
-set buffer_ppair_strips {sp sp dp sp vout sp vout sp dp sp ap}
+set buffer_ppair_strips {sp sp x1 sp x2 sp x2 sp x1 sp ap}
 
 # ---- local procs -------------------------------------------------------------
 # centre x of gate finger i
@@ -193,7 +195,9 @@ proc buffer_draw {} {
         an      9.600
         ap     26.135
         sp     27.700
-        dp     29.200
+        x1     29.200
+        x2     30.000
+        dp     30.800
         vout   34.300
     }
     foreach device {pair ppair} {
@@ -223,9 +227,9 @@ proc buffer_draw {} {
     paint_wire m2 [sd_x mc2 1] $track(q2) [sd_x pair 14] $track(q2) 0.32
     paint_wire m2 [sd_x pair 18] $track(an) [sd_x pair 19] $track(an) 0.32
 
-    # PMOS pair: z on the pads below, MP2's diode above, dummies on sp. The
-    # dummy beside MP1A stands on its own diffusion: sharing ap's strip put
-    # its gate between ap and sp and cost 3 dB of supply rejection.
+    # PMOS pair: z on the pads below, MP2's gates on vout above, dummies on
+    # sp. The dummy beside MP1A stands on its own diffusion: sharing ap's
+    # strip put its gate between ap and sp and cost 3 dB of supply rejection.
     set z_high [expr {[gate_y ppair bottom] - 0.045}]
     for {set i 0} {$i < [llength $buffer_ppair_gates]} {incr i} {
         if {[lindex $buffer_ppair_gates $i] eq "z"} { buffer_pad_via ppair $i bottom m2 }
@@ -233,11 +237,9 @@ proc buffer_draw {} {
     set z_msa [finger_x msab 0]
     paint_wire m2 0.800 $z_high $z_msa $z_high 0.32
     set pad [gate_y ppair top]
-    paint_wire m1 [expr {[finger_x ppair 3] - 0.48}] $pad [expr {[finger_x ppair 6] + 0.48}] $pad
-    lassign [sd_span ppair] low high
-    foreach k {4 6} {
-        paint_rect m1 [expr {[sd_x ppair $k] - 0.115}] [expr {$high - 0.1}] [expr {[sd_x ppair $k] + 0.115}] $pad
-    }
+    paint_wire m1 [expr {[sd_x ppair 3] + 0.165}] $pad [expr {[sd_x ppair 7] - 0.165}] $pad
+    set y [gate_via ppair top [finger_x ppair 4] m2]
+    paint_wire m2 [finger_x ppair 4] $y [finger_x ppair 4] $track(vout)
     gate_tie ppair 0 top 0
     paint_rect m1 [expr {[sd_x ppair 0] - 0.115}] [expr {$pad - 0.1}] [expr {[sd_x ppair 0] + 0.115}] $bar_wells
     gate_tie pdum 0 top 1
@@ -294,14 +296,15 @@ proc buffer_draw {} {
     paint_wire m3 $x_vc $bar_nmos $x_vc 27.500
     buffer_strip_via mpa2 0 27.500 m3
 
-    # dp: MND diode and MNO gate, up to the PMOS pair's drains
+    # dp: MND diode and MNO gate, up to MCP1's drain
     set x_dp [finger_x mno 0]
     paint_wire m1 $x_dp [gate_y mno top] $x_dp [gate_y mnd bottom]
     gate_tie mnd 0 bottom 0
     drop_via $x_dp 17.840 m1 m3
     paint_wire m3 $x_dp 17.840 $x_dp $track(dp)
     drop_via $x_dp $track(dp) m2 m3
-    paint_wire m2 $x_dp $track(dp) [sd_x ppair 8] $track(dp) 0.32
+    paint_wire m2 $x_dp $track(dp) [sd_x pcas1 1] $track(dp) 0.32
+    buffer_strip_via pcas1 1 $track(dp) m2
 
     # dn: MC1 drain, MNF gate, MPD drain and CDN. CDN sits beside MNF,
     # because each fF of wire on dn slows the mirror loop like CDN itself.
@@ -333,7 +336,14 @@ proc buffer_draw {} {
     buffer_strip_to_bar mnt 0 west 14.840 $bar_nmos
     buffer_strip_to_bar mns 0 west 14.840 $bar_nmos
     buffer_strip_to_bar mns 2 east 14.840 $bar_nmos
-    buffer_strip_to_bar mvr 1 east 14.000 $bar_nmos
+    # MVR's gate pads close its lower end, so its sources reach the bar on
+    # metal3 east of it, under nb
+    set x_mvr_vss 40.600
+    sd_strap mvr odd 14.200
+    paint_wire m2 [sd_x mvr 3] 14.200 $x_mvr_vss 14.200
+    drop_via $x_mvr_vss 14.200 m2 m3
+    paint_wire m3 $x_mvr_vss 14.200 $x_mvr_vss $bar_nmos
+    drop_via $x_mvr_vss $bar_nmos m1 m3
     paint_rect m1 [sd_x mn3 1] 14.725 [expr {$width - 0.4}] 14.955
 
     # nb: MNT and MNS gates, out to the east pin
@@ -345,32 +355,49 @@ proc buffer_draw {} {
     paint_wire m2 [finger_x mnt 3] $nb_track 47.200 $nb_track 0.30
     drop_via 47.200 $nb_track m2 m3
 
-    # st: MNT3 drain to the steering pair's sources
+    # st: MNT3 drain to the steering pair's sources, round z's vias
     set x_st [sd_x mnt 4]
+    set st_turn 17.500
+    set st_y 19.300
     buffer_strip_via mnt 4 15.400 m2
-    buffer_strip_via msab 1 19.300 m2
-    paint_wire m2 $x_st 15.400 $x_st 19.300
+    paint_wire m2 $x_st 15.400 $x_st $st_turn
+    paint_wire m2 $x_st $st_turn [sd_x msab 1] $st_turn
+    paint_wire m2 [sd_x msab 1] $st_turn [sd_x msab 1] $st_y
+    paint_wire m2 [sd_x msab 1] $st_y [sd_x msab 3] $st_y 0.30
+    foreach k {1 3} { buffer_strip_via msab $k $st_y m2 }
 
-    # steering pair: z and vr on the gates, qa and ap on the drains
-    set y [buffer_pad_via msab 0 top m3]
-    paint_wire m3 $z_msa $y $z_msa $z_high
+    # steering pair, MSA outside and MSB inside: z on the pads above, vr on
+    # the pads below and along to MVR, qa on the end strips and ap in the
+    # middle
+    foreach i {0 3} { set z_steer [buffer_pad_via msab $i top m2] }
+    paint_wire m2 [finger_x msab 0] $z_steer [finger_x msab 3] $z_steer 0.30
+    drop_via $z_msa $z_steer m2 m3
+    paint_wire m3 $z_msa $z_steer $z_msa $z_high
     drop_via $z_msa $z_high m2 m3
-    set vr_track [buffer_pad_via msab 1 top m2]
+    set vr_low 17.800
+    set x_vr_pad [finger_x msab 1]
+    paint_wire m1 $x_vr_pad [gate_y msab bottom] [finger_x msab 2] [gate_y msab bottom]
+    set y [buffer_pad_via msab 1 bottom m2]
+    paint_wire m2 $x_vr_pad $y $x_vr_pad $vr_low
+    paint_wire m2 $x_vr_pad $vr_low [sd_x mvr 0] $vr_low 0.30
+    buffer_strip_via mvr 0 $vr_low m2
     set x_vr [sd_x mpr 1]
-    paint_wire m2 [finger_x msab 1] $vr_track $x_vr $vr_track 0.30
-    drop_via $x_vr $vr_track m2 m3
     set qa_track 26.875
-    set x_qa [sd_x msab 0]
-    buffer_strip_via msab 0 22.300 m3
+    set x_qa 21.000
+    foreach k {0 4} { buffer_strip_via msab $k 22.300 m2 }
+    paint_wire m2 $x_qa 22.300 [sd_x msab 4] 22.300 0.30
+    drop_via $x_qa 22.300 m2 m3
     paint_wire m3 $x_qa 22.300 $x_qa $qa_track
     drop_via $x_qa $qa_track m2 m3
     set x_ap [sd_x msab 2]
-    buffer_strip_via msab 2 22.000 m3
-    paint_wire m3 $x_ap 22.000 $x_ap 26.300
+    buffer_strip_via msab 2 21.300 m3
+    paint_wire m3 $x_ap 21.300 $x_ap 26.300
     buffer_strip_via mqo 0 26.300 m3
 
-    # vr: MVR diode, MSB gate, MPR drain
+    # vr: MVR diode, MSB gates, MPR drain
+    gate_strap mvr top
     gate_tie mvr 0 top 0
+    sd_strap mvr even 16.500
     buffer_strip_via mvr 0 21.500 m3
     paint_wire m3 $x_vr 21.500 $x_vr 27.500
     buffer_strip_via mpr 1 27.500 m3
@@ -394,6 +421,29 @@ proc buffer_draw {} {
     paint_wire m3 $x_sp $track(sp) $x_sp 37.100
     drop_via $x_sp $track(sp) m2 m3
 
+    # x1 and x2: the pair's drains to the cascodes' sources
+    paint_wire m2 [sd_x ppair 2] $track(x1) [sd_x pcas1 2] $track(x1) 0.32
+    paint_wire m2 [sd_x ppair 4] $track(x2) [sd_x pcas2 2] $track(x2) 0.32
+    foreach k {0 2} {
+        buffer_strip_via pcas1 $k $track(x1) m2
+        buffer_strip_via pcas2 $k $track(x2) m2
+    }
+
+    # vout: MCP2's drain and both cascodes' gates. At L = 0.15 um the
+    # generator puts each finger's gate contact at alternate ends, so the
+    # pads above and below are joined round the east side of MCP2.
+    buffer_strip_via pcas2 1 $track(vout) m2
+    set x_cg 15.800
+    set pad_top [gate_y pcas1 top]
+    set pad_bottom [gate_y pcas1 bottom]
+    foreach pad [list $pad_top $pad_bottom] {
+        paint_wire m1 [expr {[sd_x pcas1 0] + 0.165}] $pad $x_cg $pad
+    }
+    paint_wire m1 $x_cg $pad_bottom $x_cg $pad_top
+    set x [on_grid [expr {([sd_x pcas1 2] + [sd_x pcas2 0]) / 2.0}]]
+    set y [gate_via pcas1 top $x m2]
+    paint_wire m2 $x $y $x $track(vout)
+
     # ap: MP1A and its dummy, MP3 gate, MQO and MSB drains, up to CCP
     set x_ap_up 27.650
     buffer_pad_via mp3 0 bottom m2
@@ -407,7 +457,7 @@ proc buffer_draw {} {
     gate_tie mqd 0 top 0
     gate_tie mqd 1 top 2
     buffer_pad_via mqo 0 top m2
-    paint_wire m2 $x_qa $qa_track [finger_x mqo 0] $qa_track 0.30
+    paint_wire m2 [sd_x mqd 0] $qa_track [finger_x mqo 0] $qa_track 0.30
 
     # vdd: sources along one track, MNF's drain, up to the well's bar
     set vdd_track 28.400
@@ -457,7 +507,7 @@ proc buffer_draw {} {
     # RNO and RND: rno and rnd at the west end, vss at the east end
     buffer_segment_to_bar rn 19 $bar_arrays
     buffer_segment_to_bar rn 20 $bar_arrays
-    foreach {k y_pad y_turn x_up} [list 1 39.200 36.100 7.050 2 40.200 37.200 [sd_x mnd 1]] {
+    foreach {k y_pad y_turn x_up} [list 1 39.200 36.700 7.050 2 40.200 37.200 [sd_x mnd 1]] {
         set x [buffer_segment_x rn $k]
         drop_via $x $y_pad m1 m2
         paint_wire m2 $x $y_pad $x $y_turn 0.30
@@ -468,7 +518,7 @@ proc buffer_draw {} {
     buffer_strip_via mno 1 13.300 m2
     paint_wire m2 $x 13.300 7.050 13.300 0.32
     drop_via 7.050 13.300 m2 m3
-    paint_wire m3 7.050 13.300 7.050 36.100
+    paint_wire m3 7.050 13.300 7.050 36.700
     buffer_strip_via mnd 1 21.000 m3
     paint_wire m3 [sd_x mnd 1] 21.000 [sd_x mnd 1] 37.200
 

@@ -39,8 +39,10 @@ set row_a_right [expr {2 * $fvf_width + $zout_width + 2 * $gap}]
 # Channel tracks, bottom up, on metal4, grouped by the supply that each line
 # is referred to. vb and pa sit behind 500 kOhm and pick up their
 # neighbours' swing, so each runs between tracks of its own supply, and z
-# runs beside vout and a shield only. A shield carries the net of the last
-# column and is tied at both ends of the channel.
+# runs beside vout and a shield only. vout keeps a vss shield from the vdd
+# group, whose 15 fF along the channel cost 1.5 dB of supply rejection. A
+# shield carries the net of the last column and is tied at both ends of the
+# channel.
 #        track          width   net
 set tracks {
     vss             1.0     vss
@@ -60,6 +62,7 @@ set tracks {
     vss_shield_4    0.3     vss
     z               0.3     z
     vout            0.3     vout
+    vss_shield_5    0.3     vss
     vdd_shield_1    0.3     vdd
     vcp             0.3     vcp
     pbb             0.3     pbb

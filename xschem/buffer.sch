@@ -225,7 +225,7 @@ C {lab_pin.sym} 1220 60 0 1 {name=l_mns1_s lab=vss}
 C {lab_pin.sym} 1220 30 0 1 {name=l_mns1_b lab=vss}
 T {two nb units} 1270 -140 0 0 0.2 0.2 {}
 T {PMOS cell: follower, shunt and pair} 0 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1A L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MP1A L=0.5 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -233,7 +233,9 @@ C {lab_pin.sym} 20 90 0 1 {name=l_mp1a_s lab=sp}
 C {lab_pin.sym} -20 120 0 0 {name=l_mp1a_g lab=z}
 C {lab_pin.sym} 20 150 0 1 {name=l_mp1a_d lab=ap}
 C {lab_pin.sym} 20 120 0 1 {name=l_mp1a_b lab=sp}
-T {1/4 of MP1B at Ib/4 or less} 70 100 0 0 0.2 0.2 {}
+T {1/4 of MP1B at Ib/4 or less. L = 0.5 um:} 70 100 0 0 0.2 0.2 {}
+T {VSG 60 mV lower, so MP3 keeps 77 mV of} 70 125 0 0 0.2 0.2 {}
+T {drain up to the hand-over at ss, 1.62 V, -20 C} 70 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=MP3 L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -255,25 +257,45 @@ C {lab_pin.sym} 1200 150 0 1 {name=l_csp_b lab=vss}
 T {1 pF holds sp quiet while the cell is} 1250 100 0 0 0.2 0.2 {}
 T {steered off; else vdd reaches vout} 1250 125 0 0 0.2 0.2 {}
 T {through MP2's gate} 1250 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1B L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1B L=0.5 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l_mp1b_s lab=sp}
 C {lab_pin.sym} -20 300 0 0 {name=l_mp1b_g lab=z}
-C {lab_pin.sym} 20 330 0 1 {name=l_mp1b_d lab=dp}
+C {lab_pin.sym} 20 330 0 1 {name=l_mp1b_d lab=x1}
 C {lab_pin.sym} 20 300 0 1 {name=l_mp1b_b lab=sp}
 T {bodies on sp in their own n-well:} 70 280 0 0 0.2 0.2 {}
 T {no body effect, gate cap bootstrapped} 70 305 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP2 L=1 W=40 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MP2 L=0.5 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l_mp2_s lab=sp}
 C {lab_pin.sym} 380 300 0 0 {name=l_mp2_g lab=vout}
-C {lab_pin.sym} 420 330 0 1 {name=l_mp2_d lab=vout}
+C {lab_pin.sym} 420 330 0 1 {name=l_mp2_d lab=x2}
 C {lab_pin.sym} 420 300 0 1 {name=l_mp2_b lab=sp}
 T {matches MP1B} 470 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MCP1 L=0.15 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l_mcp1_s lab=x1}
+C {lab_pin.sym} 780 300 0 0 {name=l_mcp1_g lab=vout}
+C {lab_pin.sym} 820 330 0 1 {name=l_mcp1_d lab=dp}
+C {lab_pin.sym} 820 300 0 1 {name=l_mcp1_b lab=sp}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MCP2 L=0.15 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l_mcp2_s lab=x2}
+C {lab_pin.sym} 1180 300 0 0 {name=l_mcp2_g lab=vout}
+C {lab_pin.sym} 1220 330 0 1 {name=l_mcp2_d lab=vout}
+C {lab_pin.sym} 1220 300 0 1 {name=l_mcp2_b lab=sp}
+T {cascodes on vout hold x1 = x2 one short-channel} 1270 280 0 0 0.2 0.2 {}
+T {VSG above vout: the L = 0.5 pair's drains match,} 1270 305 0 0 0.2 0.2 {}
+T {so its DIBL leaves no gain error. Minimum L} 1270 330 0 0 0.2 0.2 {}
+T {for the lowest VSG; wells on sp with the pair} 1270 355 0 0 0.2 0.2 {}
 T {PMOS cell: mirror of the sensed current} 0 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MND L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -303,7 +325,7 @@ C {lab_pin.sym} 980 520 0 0 {name=l_rno_b lab=vss}
 T {80 kOhm, 0.2 V: mirror noise down,} 1050 500 0 0 0.2 0.2 {}
 T {vout still above its headroom at 0.45 V} 1050 525 0 0 0.2 0.2 {}
 T {Hand-over: z against one nfet VGS steers the PMOS cell bias} 0 640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=MVR L=1 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 740 0 0 {name=MVR L=1 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -311,8 +333,9 @@ C {lab_pin.sym} 20 710 0 1 {name=l_mvr_d lab=vr}
 C {lab_pin.sym} -20 740 0 0 {name=l_mvr_g lab=vr}
 C {lab_pin.sym} 20 770 0 1 {name=l_mvr_s lab=vss}
 C {lab_pin.sym} 20 740 0 1 {name=l_mvr_b lab=vss}
-T {vr tracks the VGS at which the} 70 720 0 0 0.2 0.2 {}
-T {NMOS cell comes into regulation} 70 745 0 0 0.2 0.2 {}
+T {wide diode: vr sits 55-60 mV under the VGS at} 70 720 0 0 0.2 0.2 {}
+T {which the NMOS cell regulates, so the PMOS} 70 745 0 0 0.2 0.2 {}
+T {cell hands over while its shunt still has drain} 70 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 740 0 0 {name=MPR L=2 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,7 +345,7 @@ C {lab_pin.sym} 380 740 0 0 {name=l_mpr_g lab=pb}
 C {lab_pin.sym} 420 770 0 1 {name=l_mpr_d lab=vr}
 C {lab_pin.sym} 420 740 0 1 {name=l_mpr_b lab=vdd}
 T {pb unit} 470 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 740 0 0 {name=MSA L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 740 0 0 {name=MSA L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -330,7 +353,7 @@ C {lab_pin.sym} 820 710 0 1 {name=l_msa_d lab=qa}
 C {lab_pin.sym} 780 740 0 0 {name=l_msa_g lab=z}
 C {lab_pin.sym} 820 770 0 1 {name=l_msa_s lab=st}
 C {lab_pin.sym} 820 740 0 1 {name=l_msa_b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 740 0 0 {name=MSB L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 740 0 0 {name=MSB L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -339,7 +362,9 @@ C {lab_pin.sym} 1180 740 0 0 {name=l_msb_g lab=vr}
 C {lab_pin.sym} 1220 770 0 1 {name=l_msb_s lab=st}
 C {lab_pin.sym} 1220 740 0 1 {name=l_msb_b lab=vss}
 T {weak-inversion pair: MSB is the PMOS} 870 790 0 0 0.2 0.2 {}
-T {follower's sink, gone 0.15 V above vr} 870 815 0 0 0.2 0.2 {}
+T {follower's sink, gone 0.15 V above vr.} 870 815 0 0 0.2 0.2 {}
+T {Wide, so st keeps the tail's drain} 870 840 0 0 0.2 0.2 {}
+T {at the lower vr} 870 865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 740 0 0 {name=MQD L=1 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
