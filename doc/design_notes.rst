@@ -521,6 +521,62 @@ Supply current rose from 95 uA to 100 uA (tt, idle), and noise is
 L = 1 um or a doubled tail gained up to 0.8 dB more in scratch runs but
 broke the buffer's layout, whose wiring fixes those devices' extents.
 
+3.10 No working buffer cell at low supply and cold
+--------------------------------------------------
+
+Walked from 0 to 8 uA in 0.5 uA steps, the psrr bench gave 27.2 dB at
+ss_cold, 6 uA, 1 MHz (extracted core), and every point from 3 to 7.5 uA was
+under 34 dB. The same dip showed with typical and fast devices at 1.62 V,
+-20 C (27.8 dB and 29.5 dB). The bench had read 0 and 8 uA only, which lie
+on either side of it. At 1.62 V and -20 C the two cells of the buffer need
+more than the supply between them. In a scratch deck with z held by a clean
+source (ss_cold, schematic), the NMOS cell's tail MN3 had 0.1 V of drain only
+from z = 0.72 V, and the PMOS cell's shunt MP3 kept 79 mV of drain only up
+to z = 0.50 V. In between the steering pair still handed the PMOS cell its
+bias, MP3 was driven fully on and sp sat within 16 mV of vdd, so the ripple
+on sp reached vout through MP1B, MP2 and the mirror MND/MNO. With the PMOS
+cell held off in a scratch edit, the NMOS cell alone gave 38.0 dB or more
+over the whole walk at ss_cold (schematic), starved as it is below
+z = 0.72 V. The buffer therefore needs a PMOS cell that works up
+to the z at which it hands over, and a hand-over below the z at which it
+stops working.
+
+The attempts, each run with the psrr walk on the whole circuit at ss_cold:
+
+1. A tail for the PMOS cell from a replica of MP1A and MP3, which chokes
+   where the cell would lose its headroom: 35.1 dB (7.5 uA, schematic). The
+   replica's tail follows the supply inside the hand-over, and its gate on z
+   coupled the replica's source into z, which cost 1.7 dB at 0 uA.
+2. The hand-over moved 55-60 mV lower alone (MVR four times wider): 36.5 dB
+   (5 uA, schematic), but 31.6 dB at 8 uA on the extracted netlist with the
+   sizes edited, because the lower vr starves the PMOS cell's tail at
+   z = 0.46 V.
+3. The PMOS cell's follower and pair at L = 0.5 um, whose 60 mV lower VSG
+   keeps MP3 out of triode up to the hand-over: 36.7 dB (4 uA, schematic),
+   but the pair's drains sit 0.3 V apart and its DIBL gave 1.7 % of gain
+   error at ss_cold (core with z held) and 1.05 % of dc_error at ss_hot_low.
+
+Kept: the PMOS cell at L = 0.5 um with cascodes MCP1 and MCP2 (L = 0.15 um)
+on vout, which hold the pair's drains one VSG above vout so that its DIBL
+cancels, the hand-over of attempt 2, and the steering pair MSA/MSB at
+W/L = 8/1 so that the tail keeps its drain at the lower vr. The routing
+channel also gained a vss shield between vout and the vdd group, whose 15 fF
+along the channel cost 1.5 dB (scratch edit of the extracted netlist). The
+buffer gain error fell from 0.82 % to 0.66 % and dc_error from 0.79 % to
+0.78 %. Not kept, each within 0.5 dB or worse in scratch runs: the steering
+pair at L = 0.5 um, MVR at L = 0.5 um (36.1 dB at 5 uA), MND and MNO at
+L = 1 um, CCP or CSP doubled, MP3 at L = 2 um, and 40 um cascodes.
+
+On the extracted core the walk now gives 35.4 dB at ss_cold, 8 uA and
+36.7 dB at ss_hot_low, 8 uA, worst at 1 MHz at every corner and current
+(run A of the datasheet), and 37.1 dB and 40.2 dB at the crossings tt and
+ff at 1.62 V, -20 C (section 6). Row psrr is met at every corner. Row
+psrr_margin (37 dB) stays missed from 7 to 8 uA at ss_cold and at 8 uA at
+ss_hot_low, where the PMOS cell alone drives vout at z = 0.46 V. The
+schematic gives 39.0 dB at ss_cold, 8 uA, and the 3.6 dB that the extraction
+costs there is spread over many couplings: removing those of any one net in
+a scratch edit of the extracted netlist gained 0.7 dB at most.
+
 4. Passive network and trim drivers
 ===================================
 

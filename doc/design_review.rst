@@ -11,11 +11,12 @@ A second reading of the corrected plan added four cases (R2-1 to R2-4), and a
 review of the first circuit, as netlists and operating points at every corner
 with a mismatch run and a supply path split, added eight (R3-1 to R3-8). A
 review of the drawn core, on its extraction at the corners and crossings,
-added five (R4-1 to R4-5), and a reader who had only the specification and
-the plan reviewed the one change that they brought to the plan, the
-capacitor C_z across R_z (R5-1 to R5-3). The
-tables below give each case, its severity, what was done, and the test or run
-that covers it. Figures quoted elsewhere name their run.
+added five (R4-1 to R4-5), and the supply rejection bench walked over the
+photocurrent added one more to that table (R4-6). A reader who had only the
+specification and the plan reviewed the one change that they brought to the
+plan, the capacitor C_z across R_z (R5-1 to R5-3). The tables below give
+each case, its severity, what was done, and the test or run that covers it.
+Figures quoted elsewhere name their run.
 
 2. Results
 ==========
@@ -288,6 +289,13 @@ unless the entry names another run.
        stays under 50 mV (note 2.17).
      - Row ``sat_margin`` (pending, three attempts in note 2.17); row
        ``trim_code_margin``; ``make crossings``.
+   * - R4-6
+     - Supply rejection 27.2 dB at ss_cold, 6 uA: no buffer cell works
+       between z = 0.50 V and 0.72 V.
+     - high
+     - PMOS cell at L = 0.5 um with cascodes on vout, hand-over lowered
+       (note 3.10).
+     - Row ``psrr`` over 0-8 uA, ``make crossings``.
 
 The fifth table lists the review of the capacitor C_z across R_z, made from
 the specification and the changed plan only, by hand calculation.
