@@ -194,14 +194,16 @@ buffer-bench: netlist
 CROSSINGS      := ff_cold_high,ss_passives_low,ff_passives_high
 CROSSINGS_PSRR := tt_cold_low,ff_cold_low
 
+# Both runs go ahead and the target fails if either does, a missed row too.
 crossings: netlist layout
 	@mkdir -p $(BUILD)
 	signoff sim crossings/crossings.toml bufgain core sat trim stab psrr \
 	  --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings > $(BUILD)/crossings.txt; \
-	  status=$$?; cat $(BUILD)/crossings.txt; test $$status -eq 0 || exit $$status
+	  status=$$?; cat $(BUILD)/crossings.txt; \
 	signoff sim crossings/crossings.toml psrr \
 	  --corner $(CROSSINGS_PSRR) --samples 0 --out $(BUILD)/crossings_psrr > $(BUILD)/crossings_psrr.txt; \
-	  status=$$?; cat $(BUILD)/crossings_psrr.txt; exit $$status
+	  status_psrr=$$?; cat $(BUILD)/crossings_psrr.txt; \
+	  test $$status -eq 0 && test $$status_psrr -eq 0
 
 # main job: the whole circuit in the time domain at typical
 typical: netlist layout

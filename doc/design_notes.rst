@@ -755,13 +755,16 @@ ff_hot_low (code margin 1 and 2, row ``trim_code_margin``).
 
 ``make crossings`` ran the shortest bench of each block and the psrr bench at
 the crossings that the specification's ranges allow and the five corners do
-not hold, on the extracted core with the passive network, R_z and the trim
-drivers from their schematics (sources of this commit, outside CI). The
-hot, low-supply crossings are now corners of the sign-off. The 27 C rows
-move the temperature inside each crossing. The trim column gives the code
-that the 27 C search picked and the worst attenuation at 27 C and with the
-code held at -20 C and 85 C. Rows missed are in bold and stand in
-signoff/pending.
+not hold, and the psrr bench alone at typical and fast devices at 1.62 V and
+-20 C, where the output buffer hands over between its cells. Every run was
+on the extracted core with the passive network, R_z and the trim drivers
+from their schematics (sources of this commit, outside CI). The hot,
+low-supply crossings are now corners of the sign-off. The 27 C rows move the
+temperature inside each crossing. The trim column gives the code that the
+27 C search picked and the worst attenuation at 27 C and with the code held
+at -20 C and 85 C. The supply rejection column is the worst of the walk from
+0 to 8 uA. Rows missed are in bold and stand in signoff/pending, and a dash
+marks a bench that was not run there.
 
 .. list-table::
    :header-rows: 1
@@ -775,34 +778,51 @@ signoff/pending.
      - Trim code, attenuation
      - Supply rejection
    * - ff, -20 C, 1.98 V
-     - 0.76 %
+     - 0.72 %
      - 16 Ohm
      - 47 Ohm
      - 58, 75, 78 deg
      - 58 mV
-     - 29; 40.2 dB, 36.1 dB
-     - 39.6 dB
+     - 29; 40.2 dB, 36.0 dB
+     - 41.1 dB
    * - ss, passives low, 27 C
-     - 0.81 %
+     - 0.65 %
      - 21 Ohm
      - 57 Ohm
-     - 57, 74, 78 deg
+     - 56, 74, 78 deg
      - **39 mV** (p copy M3, 0 uA)
      - 29; 37.3 dB, 34.7 dB
-     - 37.7 dB
+     - 39.3 dB
    * - ff, passives high, 27 C
-     - 0.74 %
+     - 0.62 %
      - 22 Ohm
      - 81 Ohm
      - 59, 77, 76 deg
      - 57 mV
      - 1; 37.5 dB, 34.3 dB
-     - 38.0 dB
+     - 38.3 dB
+   * - tt, -20 C, 1.62 V
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 12 (psrr bench)
+     - 37.1 dB (8 uA)
+   * - ff, -20 C, 1.62 V
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 29 (psrr bench)
+     - 40.2 dB (8 uA)
 
-With ss devices and low passives the search now picks code 29, two codes
-from the end, where it picked 30 before the trim law moved (note 4.8). The
-p copy's M3 under MCP, now on vcz, has the least margin there at 0 uA
-(note 2.17).
+With ss devices and low passives the search picks code 29, two codes from
+the end, where it picked 30 before the trim law moved (note 4.8). The p
+copy's M3 under MCP, on vcz, has the least margin there at 0 uA (note 2.17).
+Before the buffer's rework (note 3.10) the two low-supply cold crossings
+gave 27.8 dB and 29.5 dB of supply rejection, at 6 uA and 6.5 uA.
 
 6.1 Input impedance of the extracted core below 30 kHz
 -------------------------------------------------------
