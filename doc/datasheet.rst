@@ -9,7 +9,10 @@ ammnotch is a current-input notch filter on SKY130 for an optical heart-rate
 front end. It removes the 127.3 kHz carrier of a wireless charger from the
 photodiode current and drives the ADC's 2 pF sampling capacitor with a
 buffered voltage, vout = vref - 50 kOhm x I_pd in the pass band. It runs from
-a 1.8 V supply shared with digital logic.
+a 1.8 V supply shared with digital logic. vout is characterised with the
+2 pF as a static load. A sampling capacitor that connects from another
+voltage kicks vout, and a short track time leaves the sample short of vout,
+so the ADC's track time must be checked in the SoC's simulation.
 
 The core is a current differencing buffered amplifier. Its p and n inputs are
 folded flipped voltage followers, which hold both inputs near 0.70 V
@@ -55,7 +58,8 @@ The pins of the subcircuit ``ammnotch`` are listed below in their order.
      - photodiode current, 0-8 uA sunk to vss
    * - vout
      - out
-     - buffered output, 2 pF load
+     - buffered output, characterised with a static 2 pF load, not with
+       the ADC's sampling (section 1)
    * - vref
      - in
      - 0.9 V reference, carries the R_z current (at most 8 uA) and holds the
