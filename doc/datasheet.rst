@@ -189,19 +189,19 @@ corner (12 at tt, 1 at ss_cold and ss_hot_low, 29 at ff_hot and ff_hot_low).
      - extracted core
      - A
    * - depth_untrimmed_mismatch: depth at the own centre, 30 samples
-     - 41.0 dB
+     - 40.8 dB
      - at least 22 dB
-     - tt, sample 27
+     - tt, sample 16
      - schematic
      - C
-   * - psrr: supply rejection, DC to 1 MHz
-     - 34.5 dB
+   * - psrr: supply rejection, DC to 1 MHz, 0-8 uA
+     - 35.4 dB
      - at least 34 dB
      - ss_cold, 8 uA, 1 MHz
      - extracted core
      - A
    * - buffer_gain_error: 0.5-1.1 V, 1.62 V
-     - 0.82 %
+     - 0.66 %
      - at most 2 %
      - ss_hot_low
      - extracted core
@@ -219,13 +219,13 @@ corner (12 at tt, 1 at ss_cold and ss_hot_low, 29 at ff_hot and ff_hot_low).
      - extracted core
      - A
    * - main_typical: carrier rejection in the time domain
-     - 49.3 dB
+     - 49.1 dB
      - at least 30 dB
      - tt
      - extracted core
      - A
    * - main_every_corner
-     - 36.1 dB
+     - 36.0 dB
      - at least 20 dB
      - ff_hot
      - extracted core
@@ -243,9 +243,9 @@ corner (12 at tt, 1 at ss_cold and ss_hot_low, 29 at ff_hot and ff_hot_low).
      - extracted core
      - A
    * - stability_fvf_p, stability_fvf_n, stability_buffer
-     - 56.0, 74.9, 76.6 deg
+     - 55.7, 74.6, 76.5 deg
      - at least 45 deg
-     - ff_hot_low, ff_hot_low, ss_hot_low
+     - ff_hot_low, ff_hot_low, ss_cold
      - extracted core
      - A
    * - model_centre: model against transistors, 32 codes, 0, 4 and 8 uA
@@ -267,23 +267,25 @@ corner (12 at tt, 1 at ss_cold and ss_hot_low, 29 at ff_hot and ff_hot_low).
      - routed
      - A
    * - psrr_1meg (stretch, gates nothing)
-     - 34.5 dB, missed
+     - 35.4 dB, missed
      - at least 40 dB
      - ss_cold, 8 uA
      - extracted core
      - A
    * - depth_untrimmed_mismatch_30 (stretch)
-     - 41.0 dB
+     - 40.8 dB
      - at least 30 dB
-     - tt, sample 27
+     - tt, sample 16
      - schematic
      - C
 
 Run A also holds the depth and noise rows on the extracted core, where they
-give 40.8 dB (tt, sample 11) and 0.905 nA (ff_hot, 0 uA). Supply rejection is
-worst at 1 MHz at every corner and current, so rows psrr and psrr_1meg read
-the same figure. It meets the specification's 34 dB by 0.5 dB at ss_cold,
-and the 40 dB stretch figure is missed at every corner at 8 uA.
+give 42.0 dB (tt, sample 23) and 0.905 nA (ff_hot, 0 uA). The psrr bench
+walks the photocurrent from 0 to 8 uA in 0.5 uA steps. Supply rejection is
+worst at 1 MHz at every corner and step, so rows psrr and psrr_1meg read the
+same figure. It meets the specification's 34 dB by 1.4 dB at ss_cold, 8 uA,
+where the buffer's PMOS cell alone drives vout, and the 40 dB stretch figure
+is missed at 8 uA at every corner but ff_hot (40.4 dB).
 
 4.3 Project rows
 ----------------
@@ -315,21 +317,21 @@ extracted core. The three rows marked missed stand in signoff/pending.
      - at least 0.1 V
    * - The same at 8 uA, mean less three sigma, 30 samples
        (iin_floor_mismatch)
-     - 0.122 V (ff_hot)
+     - 0.121 V (ff_hot)
      - at least 0.1 V
    * - DC error of vout against vref - R_z I_pd, share of 0.4 V (dc_error)
-     - 0.79 % (ss_hot_low)
+     - 0.78 % (ff_hot)
      - at most 1 %
    * - Change of vout over 30 us from the operating point, 8 uA
        (op_hold_vout)
-     - 1.1e-6 mV (tt)
+     - 7.7e-7 mV (tt)
      - at most 4 mV
    * - Change of the supply current over the same 30 us (op_hold_supply)
-     - 1.5e-7 % (tt)
+     - 1.2e-7 % (tt)
      - at most 1 %
    * - Supply rejection with 3 dB over the specification's limit
        (psrr_margin)
-     - 34.5 dB (ss_cold, 8 uA), 36.4 dB (ss_hot_low, 8 uA), missed
+     - 35.4 dB (ss_cold, 8 uA), 36.7 dB (ss_hot_low, 8 uA), missed
      - at least 37 dB
    * - Trim step error, whole circuit (trim_step_error)
      - 0.072 LSB (ff_hot_low)
@@ -366,17 +368,17 @@ exactly, and an ideal core has no input impedance and equal p and n paths.
      - 59.9 dB depth
    * - p/n current-gain mismatch, ratio and lag
      - core bench, every sample
-     - 40.95 dB depth
+     - 42.7 dB depth
    * - Input impedance of p and n
      - core bench, every sample
-     - 80.0 dB depth
+     - 81.3 dB depth
    * - Pole at z, set by R_z, C_z and the core's load on z (tau_z)
      - core bench, every sample
      - no limit on depth
    * - Residual trim error, the centre of code 12 off 127.3 kHz by
-       0.20-0.89 % (0.61 % nominal)
+       0.29-0.88 % (0.61 % nominal)
      - model centres of every code
-     - 50.0 dB attenuation at 127.3 kHz
+     - 51.1 dB attenuation at 127.3 kHz
 
 The pole at z is a factor common to both paths after they meet at z, so it
 does not move the null and is kept in every variant of the split. It does
@@ -384,10 +386,10 @@ add roll-off at 127.3 kHz against 10 kHz to every attenuation figure of this
 datasheet, 0.45-1.2 dB over the corners and 0.7 dB at tt (doc/design_notes.rst,
 note 4.7).
 
-The first three residues add to 40.5 dB where their phases align, and the
-model with all of them at once gives 40.5 dB in its worst sample. The whole
-circuit's mismatch run gives 41.0 dB on schematic transistors (run C) and
-40.8 dB on the extracted core (run A), so the p/n current-gain mismatch sets
+The first three residues add to 41.8 dB where their phases align, and the
+model with all of them at once gives 41.8 dB in its worst sample. The whole
+circuit's mismatch run gives 40.8 dB on schematic transistors (run C) and
+42.0 dB on the extracted core (run A), so the p/n current-gain mismatch sets
 the depth. The residual trim error applies to the attenuation at 127.3 kHz,
 not to the depth at the own centre. An ideal notch that misses the carrier by
 the nominal 0.61 % gives 56.4 dB at 127.3 kHz (run D, nominal parameters).
@@ -395,7 +397,7 @@ the nominal 0.61 % gives 56.4 dB at 127.3 kHz (run D, nominal parameters).
 6. Area
 =======
 
-The drawn core is 196.28 um by 202.36 um in its GDS, 39,717 um2 (run B,
+The drawn core is 196.28 um by 203.26 um in its GDS, 39,894 um2 (run B,
 core.area_um2). The passive network, R_z with C_z and the trim drivers are
 not drawn. The trim register takes 379 um2 of cells in a 50 um by 50 um block
 (run A, flow). The area is reported, not bound.
@@ -421,11 +423,11 @@ with the attenuation that they give at 27 C.
    * - tt
      - 12
      - 12
-     - 69.9, 49.4, 37.1 dB
+     - 69.9, 49.2, 37.1 dB
    * - ss_cold, ss_hot_low
      - 1
      - 1
-     - 56.6, 53.6, 37.6 dB
+     - 56.6, 53.5, 37.6 dB
    * - ff_hot
      - 29
      - 2
@@ -433,7 +435,7 @@ with the attenuation that they give at 27 C.
    * - ff_hot_low
      - 29
      - 2
-     - 49.6, 45.8, 39.5 dB
+     - 49.5, 45.8, 39.5 dB
 
 The register ``trim_reg`` (rtl/trim_reg.sv) holds the code on the SoC's
 digital side. Its ports are listed below.
@@ -530,23 +532,23 @@ corner (run A, bench model, each corner at its own temperature).
    * - tt
      - 0.096 %
      - code 0, 8 uA
-     - 0.527, 0.517, 0.542 us
+     - 0.523, 0.526, 0.542 us
    * - ss_cold
      - 0.142 %
      - code 7, 8 uA
-     - 0.651, 0.664, 0.668 us
+     - 0.649, 0.658, 0.668 us
    * - ss_hot_low
      - 0.125 %
      - code 15, 4 uA
-     - 0.687, 0.684, 0.706 us
+     - 0.684, 0.689, 0.706 us
    * - ff_hot
      - 0.217 %
      - code 3, 8 uA
-     - 0.413, 0.413, 0.420 us
+     - 0.410, 0.411, 0.417 us
    * - ff_hot_low
      - 0.227 %
      - code 1, 8 uA
-     - 0.412, 0.413, 0.419 us
+     - 0.410, 0.412, 0.417 us
 
 A 2 s record on the model at tt, code 12, stepped at 50 ns, with 4 uA
 carrying a 1 % beat at 1.2 Hz, a 2 uA carrier at 127.3 kHz and 10 mV of
@@ -562,17 +564,17 @@ is read below 300 Hz and the carrier and ripple by lock-in over the last
    * - Beat (pulse) at vout, peak to peak
      - 2.00 mV
    * - Carrier left at vout
-     - 328.9 uV, -15.7 dB against the beat
+     - 328.7 uV, -15.7 dB against the beat
    * - Ripple left at vout
-     - 81.8 uV, -27.8 dB against the beat
+     - 69.8 uV, -29.1 dB against the beat
 
 Code 12 is the code that the 27 C search picks at tt on the extracted core.
 It leaves the model's centre 0.61 % above 127.3 kHz at 4 uA (run D,
 nominal parameters), which lowers the attenuation at 127.3 kHz and
 raises the carrier left at vout. The model at tt, code 12, 4 uA gives 51.8 dB
 of depth at its own centre but 49.1 dB of attenuation at 127.3 kHz (run D,
-nominal parameters), where the extracted circuit's AC response gives 49.4 dB
-(trim bench, run A) and its time-domain bench 49.3 dB (tran bench, run A).
+nominal parameters), where the extracted circuit's AC response gives 49.2 dB
+(trim bench, run A) and its time-domain bench 49.1 dB (tran bench, run A).
 The model does not describe the carrier's large-signal modulation of the
 copy lag.
 
@@ -638,12 +640,14 @@ The blocks of the IP and their sources are listed below.
    * - buffer
      - xschem/buffer.sch
      - class-AB unity follower of two complementary differential FVF cells,
-       mirror MND and MNO at L = 2 um, nb unit current doubled
+       the PMOS cell's follower and pair at L = 0.5 um with cascodes on
+       vout, hand-over from the PMOS to the NMOS cell at z one wide nfet
+       VGS up
    * - core
      - xschem/core.sch, drawn by layout/\*.tcl
      - the four blocks above, with the routing channel grouped by reference
-       between vdd and vss shields and a second capacitor on pa, DRC and LVS
-       clean
+       between vdd and vss shields, vout beside a vss shield, and a second
+       capacitor on pa, DRC and LVS clean
    * - notch_rc, rz
      - spice/notch_rc.spice, spice/rz.spice (typed out by
        scripts/passives.py)
@@ -665,7 +669,7 @@ The blocks of the IP and their sources are listed below.
 Every binding row of the ammnotch specification is met, with the core
 extracted (run A) and the depth and noise rows also on schematic transistors
 (run C). The stretch row psrr_1meg is missed and gates nothing (section 4.2).
-Run B passes DRC, LVS (128 devices and 7 ports) and the buffer gain row on
+Run B passes DRC, LVS (130 devices and 7 ports) and the buffer gain row on
 the drawn core, and ends SIGNOFF PASS. Run A ends SIGNOFF OPEN, because its
 spec check passes 32 of 35 rows.
 
@@ -679,8 +683,9 @@ signoff/pending with its figure, as listed below (extracted core).
      - Figure
      - Limit
    * - psrr_margin
-     - 34.5 dB at ss_cold and 36.4 dB at ss_hot_low, 8 uA, 1 MHz, after
-       three attempts (doc/design_notes.rst, note 2.16)
+     - 35.4 dB at ss_cold and 36.7 dB at ss_hot_low, 8 uA, 1 MHz, and
+       under 37 dB from 7 to 8 uA at ss_cold, after the attempts of
+       doc/design_notes.rst, notes 2.16 and 3.10
      - at least 37 dB
    * - sat_margin
      - 38.7 mV at ss_hot_low (MCN at 8 uA), 42.9 mV at ff_hot and 40.4 mV
@@ -708,5 +713,5 @@ The extraction holds no wire resistance. Density and antenna rules were not
 run on the core. The model's supply rejection is quoted at 1 MHz only. At
 the crossings (``make crossings``, outside CI) row sat_margin is missed with
 39.1 mV at ss devices with low passives (p copy M3, 0 uA), and the stretch
-row psrr_1meg gives 37.7 dB there. Every other row that was run there is
+row psrr_1meg gives 37.1 dB at tt, 1.62 V, -20 C (8 uA). Every other row that was run there is
 met. Those results are in doc/design_notes.rst, section 6.

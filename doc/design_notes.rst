@@ -488,12 +488,13 @@ the loop to 63-69 deg.
 3.7 Buffer budgets left open
 ----------------------------
 
-The buffer's block bench (``make buffer-bench``, tt) gives 11.5 uV of
-input-referred noise against a 10 uV budget, 680 fF of input capacitance
-against about 500 fF, and 44 dB of supply rejection at z = 0.45 V against
-45 dB. The noise comes from the 1/f noise of the NMOS input pair; more gate
-area would cut it but add input capacitance. The whole-circuit noise row is
-met (0.92 nA worst), so the pair was left at its size.
+The buffer's block bench (``make buffer-bench``, tt) gives 14.7 uV of
+input-referred noise at z = 0.45 V, where the PMOS cell's short pair carries
+the signal, and 11.1 uV at z = 0.9 V, against a 10 uV budget. It also gives
+677 fF of input capacitance against about 500 fF, and 43.6 dB of supply
+rejection at z = 0.45 V against 45 dB. More gate area would cut the 1/f
+noise but add input capacitance. The whole-circuit noise row is met
+(0.905 nA worst, ff_hot, 0 uA), so the pairs were left at their size.
 
 3.8 Buffer as drawn
 -------------------
@@ -738,8 +739,9 @@ ff_hot_low (code margin 1 and 2, row ``trim_code_margin``).
   one session drops the rpm layer from res_high_po cells, which then extract
   as generic poly, so the layout scripts write the GDS first.
 - ``make crossings`` runs the shortest bench of each block (bufgain, core,
-  sat, trim, stab) at the crossings of crossings/crossings.toml, outside CI;
-  its results are in section 6.
+  sat, trim, stab) and psrr at the crossings of crossings/crossings.toml,
+  and the psrr walk alone at tt and ff at 1.62 V, -20 C, outside CI. Its
+  results are in section 6.
 - At the searched code and 8 uA, tt, the operating point gave vout
   0.5006 V and 81.9 uA of supply current, in balance with vref - R_z I_pd
   to 0.23 % of full scale, but a transient started from it with 2 ns steps

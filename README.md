@@ -25,14 +25,14 @@ currents has a null at 127.3 kHz; a 5-bit trim on pins sets the null.
 The table gives every row of the specification's locked limits and the
 project's own rows, from `signoff run signoff/ammnotch.toml` and `signoff run
 signoff/core.toml` (signoff 1.6c) as `.ci/run` ran them on a clean clone of
-this commit's sources on 2026-12-25 (run A of the datasheet). The core (bias,
+this commit's sources on 2026-12-26 (run A of the datasheet). The core (bias,
 both input followers, zout and buffer) is drawn and every row of
 ammnotch.toml runs on its capacitance-only extraction; the passive network,
 R_z with C_z and the trim drivers stay schematic with estimated wire loads,
 which is why the sign-off's own table says "on the schematic" for every row
 that includes them. The specification puts the depth and noise rows on
 schematic transistors, so `make check` runs them once more there (`make
-schematic-rows`: 41.0 dB and 0.907 nA). The model's row compares the
+schematic-rows`: 40.8 dB and 0.907 nA). The model's row compares the
 real-number model, with parameters from the block benches of the extracted
 core, with the extracted circuit; the logic rows run the trim register in
 Icarus, and the flow rows come from the routed trim register. Corners are tt
@@ -48,40 +48,40 @@ which CI prints.
 |---|---|---|---|---|---|
 | atten_trimmed | 37.1 dB | >= 30 dB | tt, 27 C, 8 uA | met | extracted core |
 | atten_code_held | 34.0 dB | >= 20 dB | tt, -20 C | met | extracted core |
-| depth_untrimmed_mismatch (30 samples) | 40.8 dB (41.0 dB) | >= 22 dB | tt, sample 11 | met | extracted core (schematic) |
-| psrr | 34.5 dB | >= 34 dB | ss_cold, 8 uA, 1 MHz | met | extracted core |
-| buffer_gain_error (1.62 V) | 0.82 % | <= 2 % | ss_hot_low | met | extracted core |
+| depth_untrimmed_mismatch (30 samples) | 42.0 dB (40.8 dB) | >= 22 dB | tt, sample 23 | met | extracted core (schematic) |
+| psrr (0-8 uA in 0.5 uA steps) | 35.4 dB | >= 34 dB | ss_cold, 8 uA, 1 MHz | met | extracted core |
+| buffer_gain_error (1.62 V) | 0.66 % | <= 2 % | ss_hot_low | met | extracted core |
 | noise (0.5 Hz-10 kHz) | 0.905 nA (0.907 nA) | <= 1 nA | ff_hot | met | extracted core (schematic) |
 | supply_current | 99.7 uA | <= 120 uA | tt | met | extracted core |
-| psrr_1meg (stretch) | 34.5 dB | >= 40 dB | ss_cold | missed, gates nothing | extracted core |
-| depth_untrimmed_mismatch_30 (stretch) | 40.8 dB | >= 30 dB | tt | met | extracted core |
-| main_typical | 49.3 dB | >= 30 dB | tt | met | extracted core |
-| main_every_corner | 36.1 dB | >= 20 dB | ff_hot | met | extracted core |
+| psrr_1meg (stretch) | 35.4 dB | >= 40 dB | ss_cold, 8 uA | missed, gates nothing | extracted core |
+| depth_untrimmed_mismatch_30 (stretch) | 42.0 dB | >= 30 dB | tt | met | extracted core |
+| main_typical | 49.1 dB | >= 30 dB | tt | met | extracted core |
+| main_every_corner | 36.0 dB | >= 20 dB | ff_hot | met | extracted core |
 | transres_typical | 49.8 kOhm | 47.5-52.5 kOhm | tt | met | extracted core |
 | transres_every_corner | 58.1 kOhm | 40-60 kOhm | ss_hot_low | met | extracted core |
-| stability_fvf_p | 56.0 deg | >= 45 deg | ff_hot_low | met | extracted core |
-| stability_fvf_n | 74.9 deg | >= 45 deg | ff_hot_low | met | extracted core |
-| stability_buffer | 76.6 deg | >= 45 deg | ss_hot_low | met | extracted core |
+| stability_fvf_p | 55.7 deg | >= 45 deg | ff_hot_low | met | extracted core |
+| stability_fvf_n | 74.6 deg | >= 45 deg | ff_hot_low | met | extracted core |
+| stability_buffer | 76.5 deg | >= 45 deg | ss_cold | met | extracted core |
 | model_centre (32 codes, 0, 4 and 8 uA) | 0.23 % | <= 3 % | ff_hot_low | met | model against extracted core |
 | logic_reset, logic_bench | 0, 0 failures | 0 | Icarus | met | trim register and model |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 6.19 ns, 0.196 ns | 0, >= 0 ns | slow and fast Liberty, 5 % derate | met | routed trim register |
 | iin_floor (project) | 0.131 V | >= 0.1 V | ff_hot_low | met | extracted core |
-| iin_floor_mismatch (project, mean less 3 sigma, 30 samples) | 0.122 V | >= 0.1 V | ff_hot | met | extracted core |
+| iin_floor_mismatch (project, mean less 3 sigma, 30 samples) | 0.121 V | >= 0.1 V | ff_hot | met | extracted core |
 | zin_p_10k, zin_n_10k (project) | 33.0 Ohm | <= 50 Ohm | ss_hot_low (p) | met | extracted core |
 | zin_127k, zin_n_127k (project) | 332 Ohm | <= 1 kOhm | ss_hot_low | met | extracted core |
 | zin_dz_127k (project) | 110 Ohm | <= 100 Ohm | ss_hot_low, 8 uA | missed, pending | extracted core |
 | sat_margin (project) | 38.7 mV | >= 50 mV | ss_hot_low (MCN) | missed, pending | extracted core |
-| psrr_margin (project) | 34.5 dB | >= 37 dB | ss_cold, 8 uA | missed, pending | extracted core |
-| dc_error (project) | 0.79 % | <= 1 % | ss_hot_low | met | extracted core |
-| op_hold_vout, op_hold_supply (project) | 1.1e-6 mV, 1.5e-7 % | <= 4 mV, <= 1 % | tt | met | extracted core |
+| psrr_margin (project) | 35.4 dB | >= 37 dB | ss_cold, 8 uA | missed, pending | extracted core |
+| dc_error (project) | 0.78 % | <= 1 % | ff_hot | met | extracted core |
+| op_hold_vout, op_hold_supply (project) | 7.7e-7 mV, 1.2e-7 % | <= 4 mV, <= 1 % | tt | met | extracted core |
 | trim_step_error (project) | 0.072 LSB | <= 0.3 LSB | ff_hot_low | met | extracted core |
 | trim_step_error_levels (project) | 0.068 LSB | <= 0.3 LSB | ff_hot | met | schematic network |
 | trim_code_margin (project, 30 samples) | 1 code | >= 1 | ss_cold | met | extracted core |
-| buffer_gain_error_core (core.toml) | 0.82 % | <= 2 % | ss_hot_low | met | extracted core |
+| buffer_gain_error_core (core.toml) | 0.66 % | <= 2 % | ss_hot_low | met | extracted core |
 | core DRC (KLayout, Magic), LVS | 0 errors, match | 0, match | | met | layout |
 
-The drawn core is 196.28 um by 202.36 um in the GDS that `make layout` writes
-(core.area_um2 = 39,717 um2 in the core.toml run); its picture is
+The drawn core is 196.28 um by 203.26 um in the GDS that `make layout` writes
+(core.area_um2 = 39,894 um2 in the core.toml run); its picture is
 `doc/img/core_layout.png`. The area is reported, not bound. The datasheet is
 `doc/datasheet.rst`.
 
@@ -109,8 +109,10 @@ make check        # tests: netlists, layout, generated files, unit tests and the
 last whole run; needs matplotlib), `make schematic-rows` (the depth row at
 tt and the noise row at every corner, on schematic transistors), `make
 crossings` (the shortest bench of each block and psrr at the corner
-crossings, outside CI; results in doc/design_notes.rst, section 6), `make buffer-bench` (the buffer's own block bench at tt,
-outside the sign-off), `make logic` and `make flow` (the trim register's
+crossings, and the psrr walk at tt and ff at 1.62 V and -20 C, outside CI;
+results in doc/design_notes.rst, section 6), `make buffer-bench` (the
+buffer's own block bench at tt, outside the sign-off), `make logic` and
+`make flow` (the trim register's
 testbenches, and the stock flow with its figures), `make model-params` (the
 model's parameter files from the block benches at each corner), `make
 long-record` (a 2 s record on the model, about 8 minutes; needs matplotlib)
