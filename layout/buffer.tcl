@@ -355,15 +355,12 @@ proc buffer_draw {} {
     paint_wire m2 [finger_x mnt 3] $nb_track 47.200 $nb_track 0.30
     drop_via 47.200 $nb_track m2 m3
 
-    # st: MNT3 drain to the steering pair's sources, round z's vias
+    # st: MNT3 drain to the steering pair's sources
     set x_st [sd_x mnt 4]
-    set st_turn 17.500
     set st_y 19.300
     buffer_strip_via mnt 4 15.400 m2
-    paint_wire m2 $x_st 15.400 $x_st $st_turn
-    paint_wire m2 $x_st $st_turn [sd_x msab 1] $st_turn
-    paint_wire m2 [sd_x msab 1] $st_turn [sd_x msab 1] $st_y
-    paint_wire m2 [sd_x msab 1] $st_y [sd_x msab 3] $st_y 0.30
+    paint_wire m2 $x_st 15.400 $x_st $st_y
+    paint_wire m2 $x_st $st_y [sd_x msab 3] $st_y 0.30
     foreach k {1 3} { buffer_strip_via msab $k $st_y m2 }
 
     # steering pair, MSA outside and MSB inside: z on the pads above, vr on
