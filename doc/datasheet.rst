@@ -327,7 +327,7 @@ extracted core. The three rows marked missed stand in signoff/pending.
      - 7.7e-7 mV (tt)
      - at most 4 mV
    * - Change of the supply current over the same 30 us (op_hold_supply)
-     - 1.2e-7 % (tt)
+     - 1.1e-7 % (tt)
      - at most 1 %
    * - Supply rejection with 3 dB over the specification's limit
        (psrr_margin)

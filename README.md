@@ -73,7 +73,7 @@ which CI prints.
 | sat_margin (project) | 38.7 mV | >= 50 mV | ss_hot_low (MCN) | missed, pending | extracted core |
 | psrr_margin (project) | 35.4 dB | >= 37 dB | ss_cold, 8 uA | missed, pending | extracted core |
 | dc_error (project) | 0.78 % | <= 1 % | ff_hot | met | extracted core |
-| op_hold_vout, op_hold_supply (project) | 7.7e-7 mV, 1.2e-7 % | <= 4 mV, <= 1 % | tt | met | extracted core |
+| op_hold_vout, op_hold_supply (project) | 7.7e-7 mV, 1.1e-7 % | <= 4 mV, <= 1 % | tt | met | extracted core |
 | trim_step_error (project) | 0.072 LSB | <= 0.3 LSB | ff_hot_low | met | extracted core |
 | trim_step_error_levels (project) | 0.068 LSB | <= 0.3 LSB | ff_hot | met | schematic network |
 | trim_code_margin (project, 30 samples) | 1 code | >= 1 | ss_cold | met | extracted core |
